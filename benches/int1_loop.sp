@@ -1,4 +1,6 @@
 hackle_int1 loop gain at the oa/out break, integrating and hold states
+.include $ROOT/ip/hackle_bias.spice
+.include $ROOT/ip/hackle_int2.spice
 
 .param hold=0
 
