@@ -159,19 +159,4 @@ xci1n_18 vx_n outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF unit
 xci1n_19 vx_n outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF unit
 xci1n_20 vx_n outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF unit
 
-* estimated wire loads
-cw_vxp vx_p vssa 20f $ estimated wire load
-cw_vxn vx_n vssa 20f $ estimated wire load
-cw_outp outp vssa 40f $ estimated wire load, across the Ci1 array
-cw_outn outn vssa 40f $ estimated wire load, across the Ci1 array
-cw_oap oa_p vssa 10f $ estimated wire load
-cw_oan oa_n vssa 10f $ estimated wire load
-cw_foldp fold_p vssa 5f $ estimated wire load
-cw_foldn fold_n vssa 5f $ estimated wire load
-cw_tpp tp_p vssa 15f $ estimated wire load
-cw_tpn tp_n vssa 15f $ estimated wire load
-cw_bpp bp_p vssa 15f $ estimated wire load
-cw_bpn bp_n vssa 15f $ estimated wire load
-cw_cmc cmc vssa 10f $ estimated wire load
-cw_ibias ibias vssa 20f $ estimated wire load
 .ends hackle_int1
