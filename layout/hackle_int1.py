@@ -34,10 +34,12 @@ def cuts(length, size, pitch, margin):
     return [first + i * pitch for i in range(count)]
 
 
-# schematic sizes and nets
+# schematic ports, sizes and nets
 devices = {}
 for line in (ROOT / "ip" / "hackle_int1.spice").read_text().splitlines():
     words = line.split("$")[0].split()
+    if words[:1] == [".subckt"]:
+        PORTS = words[2:]
     if words and words[0].startswith("x"):
         params = dict(word.split("=") for word in words if "=" in word)
         nets = [word for word in words[1:] if "=" not in word]
@@ -176,10 +178,6 @@ def interleave(source, units, order):
     return segment
 
 
-def tg_pair(ordered):
-    return [single(name) for name in ordered]
-
-
 # OTA matched groups
 pair_in = ("mos", 1.0, 5.0, [interleave("tail", {"a": ("vx_p", "fold_p"), "b": ("vx_n", "fold_n")}, "abba" * 5)], "pair", True)
 pair_top = ("mos", 1.0, 10.0, [interleave("vdda", {"a": ("vbp", "fold_p"), "b": ("vbp", "fold_n")}, "abba")], "tops")
@@ -223,8 +221,6 @@ ROWS = [
     bootstrap("p"),
     bootstrap("n"),
 ]
-PORTS = devices and ("vdda vssa inp inn refp refn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb d db rst "
-                     "oa_p oa_n outp outn vx_p vx_n cmc ibias").split()
 ARRAY_NETS = {"sp": ("tp_p", "bp_p"), "sn": ("tp_n", "bp_n"), "ip": ("vx_p", "outp"), "in": ("vx_n", "outn")}
 CAP_SPINES = ["vssa", "outp", "outn", "bp_p", "bp_n", "tp_p", "tp_n", "vx_p", "vx_n"]
 
@@ -362,6 +358,7 @@ for (row, column), letter in units.items():
     x = array_x + column * (PLATE + COLUMN_GAP)
     y = array_y + 4.2 + row * (PLATE + ROW_GAP)
     if letter is None:
+        # dummy: plates tied together on a tab, and to the next dummies on met4
         via_y = mim(x, y, UNIT)
         rect("m3", x + PLATE - 0.1, y + 10.14, x + PLATE + 0.9, y + 11.14)
         via_stack(x + PLATE + 0.45, y + 10.64, 3, 4)
@@ -371,6 +368,7 @@ for (row, column), letter in units.items():
         if units.get((row + 1, column), 0) is None:
             rect("m4", x + PLATE / 2 - 0.5, via_y, x + PLATE / 2 + 0.5, via_y + PLATE + ROW_GAP + 0.4)
         continue
+    # active unit: top plate up to its row line, bottom plate left to its column line
     top_net, bottom_net = ARRAY_NETS[letter]
     via_y = mim(x, y, UNIT)
     line_y = y + PLATE + 1.4 + TOP_SLOTS.index(top_net) * 0.8
@@ -382,6 +380,7 @@ for (row, column), letter in units.items():
     via_stack(line_x, y + 2.3, 2, 3)
     column_lines.setdefault((bottom_net, line_x), []).append(y + 2.3)
 
+# array lines into the spines, and the dummy ring to vssa
 for (net, y), xs in row_lines.items():
     rect("m3", spine_x[net] - 0.25, y - 0.2, max(xs) + 0.3, y + 0.2)
     via_stack(spine_x[net], y, 3, 4)
