@@ -66,10 +66,13 @@ let wake = (t_valid - t_release)*1e6
 echo "wake_us = $&wake"
 
 * integrators at reset release
+* Read 5 ns before int_rst falls, at the end of the last reset ph2 and clear of the
+* ph1 switch edges.
 let v1 = v(xdut.xcore.v1p) - v(xdut.xcore.v1n)
 let v2 = v(xdut.xcore.v2p) - v(xdut.xcore.v2n)
-meas tran v1_rst find v1 at=t_reset
-meas tran v2_rst find v2 at=t_reset
+let t_read = t_reset - 5n
+meas tran v1_rst find v1 at=t_read
+meas tran v2_rst find v2 at=t_read
 let v1_fs = v1_rst/0.8
 let v2_fs = v2_rst/0.8
 echo "v1_reset_fs = $&v1_fs"

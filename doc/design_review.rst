@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it
 and saw only the requirements and the plan. Each finding below came with a
 case worked by hand or in a short script from the kit's model parameters. A
-second review of the plan added case S1. The last column names the run that
-now covers each case, or says plainly that the part is not built yet.
+second review of the plan added case S1, and a review of the layout and model
+plans, made once the modulator worked at three corners, added L1 to L5. The
+last column names the run that now covers each case, or says plainly that the
+part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +63,9 @@ now covers each case, or says plainly that the part is not built yet.
      - minor
      - The bound is 25 to 150 ns. The real limit is that the lock ends well
        before the DFF samples at the end of ph1.
-     - lock_window at every corner. The crossing runs are not made yet.
+     - lock_window at every corner. At ff, -40 C, 1.98 V with high
+       resistors, crossings/hackle_lock_case.toml (bounce, lock_edge,
+       lock_kick) and case D3 below.
    * - R6
      - In the ph2 state the virtual grounds and the CMFB control node see
        only capacitors, gates and off switches, so .op sets them by leakage
@@ -124,3 +128,118 @@ now covers each case, or says plainly that the part is not built yet.
        beyond it, and transitions are counted until the rails and the trigger
        have settled.
      - bounce (extra_transitions, threshold_shift_mv).
+   * - L1
+     - CI grows from 124 CPU-minutes to about 203 once the extracted int1
+       (about 15), nine agreement runs that each measure their own
+       parameters (44), the model and its fault at three corners (15) and the
+       logic and flow (5) are added. Even perfectly packed that is 25 minutes
+       on 8 cores, and the drawn cell's DRC comes after the simulations.
+     - serious
+     - The drawn cell's configuration runs beside the models configuration.
+       The agreement bench measures only what a DC mean depends on, and
+       coupling is taken from a step or a fast ripple.
+     - CI's duration and CPU-minutes with the drawn int1, to be recorded in
+       doc/notes.md. Not recorded yet.
+   * - L2
+     - With the delay capacitor ten times too large the window grows to 0.36,
+       0.58 and 1.2 us. A lock search that stops at 1.3 us never sees the
+       reversal and prints no window, so the bench fails to run, which is not
+       a catch. The window only matters once the delayed decision misses the
+       DFF edge, beyond about 0.7 us, so only ss_cold can catch the fault.
+     - serious
+     - The model bench measures the window from one held reverse step in a
+       run of several microseconds with no cap, and times the lock against
+       the DFF edge. The fault is first run by hand at each corner, and the
+       corners that catch it are recorded.
+     - Fault dh_delay_cap. Not built yet, because it waits for the model.
+   * - L3
+     - Faults run in a copy of the project and its build. A patch to the
+       layout script leaves the clean GDS in place, so LVS still matches and
+       the fault is not caught. A prebuilt vvp hides a sequencer fault in the
+       same way.
+     - serious
+     - The mim_unit fault has build = "make layout" and the reset_count fault
+       has build = "make rtl".
+     - Fault mim_unit in signoff/hackle_int1.toml, which must fail lvs.
+       Fault reset_count is not built yet.
+   * - L4
+     - A 30-seed spread taken at tt outside CI would be typed into the model
+       as its offset at every corner, while the model must take its
+       parameters from CI's block runs at the same corner.
+     - serious
+     - The model bench simulates one named fixed-seed mismatch sample at each
+       corner for offset and coupling. The 30-seed run only documents the
+       spread.
+     - The model bench. Not built yet.
+   * - L5
+     - A 66560-bit record cut to 66000 bits holds 25.8 cycles and still reads
+       almost normally through a Blackman-Harris window, so a test on a
+       truncated file cannot fail.
+     - minor
+     - Every bitstream carries a ``# samples N`` header, and the SNDR script
+       fails when it is missing or the count differs.
+     - The SNDR script's tests. Not built yet.
+
+Cases from verification
+-----------------------
+
+These cases came up in simulation rather than in a review. The figures are
+from the schematic in ``signoff sim`` runs of the benches named in the last
+column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - convert read v1 and v2 at the instant int_rst fell. At ss_cold that
+       gave -0.09 to +0.08 of full scale across the mismatch samples, and
+       -0.060 or +0.080 with another step limit, against at most 0.002 at tt,
+       so it was not clear whether reset leaves a residue or the reading
+       caught an edge.
+     - minor
+     - The figures are now read 5 ns before int_rst falls, at the end of the
+       last reset ph2. It was a residue. The clocks and the DAC keep running
+       in reset, so each reset ph2 put the input and DAC charge on Ci1 (a step
+       of about 0.25 of full scale), and at ss_cold the reset switch sits in
+       its mid-rail dead zone and left v1 near 0.07 of full scale, with a sign
+       set by the last bit. The DAC NANDs of both integrators now take rstb as
+       a third input, so the Cs1 and Cd2 bottom plates float in a reset ph2
+       and no charge reaches Ci.
+     - convert (v1_reset_fs, v2_reset_fs). At +0.25 of full scale, ss_cold
+       read -0.061 and -0.035 before the fix and reads -0.0013 and -0.0005
+       after it, with the int1 layout extracted.
+   * - D2
+     - ``signoff sim`` at one corner printed rows int1_loop_vx and
+       int2_loop_vx as not measured, because a virtual-ground error of
+       0.02 mV looks like a figure that has lost its unit prefix.
+     - minor
+     - Both loop benches list vx_err_mv under as_printed in
+       signoff/hackle.toml.
+     - int1_loop and int2_loop, rows int1_loop_vx and int2_loop_vx.
+   * - D3
+     - At ff, -40 C, 1.98 V with high resistors the lock window reaches
+       135 ns and a decision takes 61 ns. A switch kick at the start of ph1
+       that takes v2 across the threshold flips the trigger, and the lock may
+       then hold the wrong level past the DFF edge at the end of ph1.
+     - minor
+     - None. Beyond the settling of v2 the kick reaches at most 1.8 mV
+       toward the threshold at the crossing and 2.1 mV at tt, and in 512
+       converted bits at each corner no kick crossed it. A kick that does
+       cross flips the trigger at tt as well, and puts a wrong bit on the DFF
+       edge in one to four of eight tries at either corner, so the longer
+       lock is not the cause. Such a bit comes from a v2 within about 2 mV of
+       the threshold, and the loop takes it as quantization error, shaped
+       like the rest. The mean of 128 bits errs by 0 and 1e-4 of full scale
+       at inputs of 0 and 0.01. The one bit that differed from the sign of v2
+       at the end of ph2 followed v2 across the threshold in ph1, where v2
+       still settles by up to 1.9 mV at the crossing.
+     - lock_edge (late_bits, kick_crossings, kick_mv, error_fs) and
+       lock_kick (small_flip_mv, large_flip_mv), both in
+       crossings/hackle_lock_case.toml at tt and at the crossing, where
+       convert also errs by 0 at -0.5, +0.25 and +0.5 of full scale.

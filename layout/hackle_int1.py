@@ -189,8 +189,8 @@ pair_pc = ("mos", 0.5, 10.0, [["oa_p", "vbpc", "fold_p"], ["fold_n", "vbpc", "oa
 
 CMFB = ["xsrpo", "xsrpc", "xsspo", "xsspc", "xsrno", "xsrnc", "xssno", "xssnc"]
 TAP_N, TAP_P = ("tap", "vssa"), ("tap", "vdda")
-GATING_N = ["xgdn_a", "xgdn_b", "xgbn_a", "xgbn_b", "xgin_d", "xgin_b", "xgrn"]
-GATING_P = ["xgdp_a", "xgdp_b", "xgbp_a", "xgbp_b", "xgip_d", "xgip_b", "xgrp"]
+GATING_N = ["xgdn_a", "xgdn_b", "xgdn_c", "xgbn_a", "xgbn_b", "xgbn_c", "xgin_d", "xgin_b", "xgrn"]
+GATING_P = ["xgdp_a", "xgdp_b", "xgdp_c", "xgbp_a", "xgbp_b", "xgbp_c", "xgip_d", "xgip_b", "xgrp"]
 
 
 def devices_of(names):
@@ -222,7 +222,9 @@ ROWS = [
     bootstrap("n"),
 ]
 ARRAY_NETS = {"sp": ("tp_p", "bp_p"), "sn": ("tp_n", "bp_n"), "ip": ("vx_p", "outp"), "in": ("vx_n", "outn")}
-CAP_SPINES = ["vssa", "outp", "outn", "bp_p", "bp_n", "tp_p", "tp_n", "vx_p", "vx_n"]
+# Capacitor spines, array lines and columns run in mirrored p/n order, so that
+# each side couples to its own nets and the two sides see the same wiring.
+CAP_SPINES = ["vssa", "bp_p", "outp", "tp_p", "vx_p", "vx_n", "tp_n", "outn", "bp_n"]
 
 
 def element_nets(element):
@@ -328,8 +330,8 @@ for net, x1, x2, y in tracks:
 UNIT, COLUMNS, ROWS_A = 11.0, 10, 8
 PLATE = UNIT + 0.28
 COLUMN_GAP, ROW_GAP = 3.6, 5.2
-TOP_SLOTS = ["tp_p", "tp_n", "vx_p", "vx_n"]
-BOTTOM_SLOTS = ["bp_p", "bp_n", "outp", "outn"]
+TOP_SLOTS = ["tp_p", "vx_p", "vx_n", "tp_n"]
+BOTTOM_SLOTS = ["bp_p", "outp", "outn", "bp_n"]
 
 
 def kind_at(row, column):
