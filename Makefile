@@ -1,10 +1,12 @@
 # hackle: build, main job and tests
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hackle.toml
 RTL := rtl/hackle_seq.sv rtl/hackle_seq_cosim.sv
 
-.PHONY: all rtl convert test pytest signoff pending clean
+.PHONY: all rtl convert test pytest signoff pending crossings mismatch clean
+.PHONY: layout plots lock-case
 
 all: convert
 
@@ -14,8 +16,19 @@ build/rtl/hackle_seq.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
 
+# hackle_int1 drawn from layers
+layout: build/gds/hackle_int1.gds
+
+build/gds/hackle_int1.gds: layout/hackle_int1.py ip/hackle_int1.spice
+	$(PYTHON_EXE) layout/hackle_int1.py
+
+plots: doc/hackle_int1_layout.png
+
+doc/hackle_int1_layout.png: build/gds/hackle_int1.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/gds/hackle_int1.gds $@
+
 # main job: one conversion of +0.25 of full scale at tt
-convert: rtl
+convert: rtl layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 0
 
 # tests, then sign-off; the pending list is printed whatever the verdict
@@ -29,16 +42,43 @@ test:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	@set -e; for config in signoff/*.toml; do \
+# Both configurations run at once, so that the drawn cell's single-thread DRC
+# overlaps the simulations; each log is printed whole when both have ended.
+signoff: rtl layout
+	@mkdir -p build/logs; status=0; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config; \
-	done
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Records outside CI: crossing corners and the 30-seed spread at tt. The table
+# is written whatever the verdict, and the target still fails with the run.
+crossings: rtl layout
+	@status=0; \
+	$(SIGNOFF) run -j 4 crossings/hackle_crossings.toml || status=1; \
+	$(PYTHON) crossings/table.py || status=1; \
+	exit $$status
+
+mismatch: layout
+	@status=0; \
+	$(SIGNOFF) run -j 4 crossings/hackle_mismatch.toml || status=1; \
+	$(PYTHON) crossings/table.py || status=1; \
+	exit $$status
+
+# lock window against the ph1 switch edges at ff, -40 C, 1.98 V, high R, and tt
+lock-case: rtl layout
+	$(SIGNOFF) run -j 3 crossings/hackle_lock_case.toml
 
 clean:
 	rm -rf build

@@ -40,6 +40,8 @@ The chain, driver and feedback sections of ip/hackle_clkgen.spice were first typ
 
 **int1 reset switch too slow at 0.9 V.** The first int1 reset switch (20/0.15 NMOS beside a 40/0.35 PMOS) measured 188 kohm at 0.9 V at ss_cold. On Ci1 that is a time constant of 0.94 us, or 2.4 clocks, so 1% of the charge would remain after 11 of the 16 reset clocks. Both devices of a transmission gate sit near threshold at mid-rail there. Doubling both widths gives 93 kohm and 0.47 us. The PMOS keeps L = 0.35 um to limit its leakage across Ci1 when it is off. The int2 reset switch is 1.0 Mohm on 0.5 pF, a time constant of 1.3 clocks, and was left alone.
 
+**Reset left a residue at the cold corner.** convert read v1 at +0.06 or -0.08 of full scale at reset release at ss_cold, with a sign that followed the last bit, against 1e-5 at tt. The clocks and the DAC keep running in reset, so every reset ph2 put input and DAC charge on Ci, and the reset switch, at mid-rail in its dead zone at ss_cold, cleared it only in part. The DAC NANDs of both integrators now take rstb as a third input, so the Cs1 and Cd2 bottom plates float in a reset ph2. convert now reads -0.0013 and -0.0005 of full scale at ss_cold (extracted int1), 5 ns before release.
+
 ## Quantizer
 
 | what failed | cause | fix |
@@ -87,9 +89,11 @@ The clock generator draws 42.7 uA at tt against the 25 uA of the plan. The eight
 
 The loop benches print 77.7 uA (int1_loop) and 49.5 uA (int2_loop) at tt from a supply that also feeds the bias, which takes 29.8 uA (bias_startup). That leaves about 48 uA for int1 and 20 uA for int2, as planned, and the whole analog supply takes 115 uA while converting at tt (convert, 0.206 mW).
 
-At ff_hot with full-scale inputs, a scratch transient of the bootstrapped switch kept every device within VDD (1.98 V) apart from edge spikes. The gate node undershoots ground by about 60 mV at turn-off, so the cascode xbcas sees 2.04 V gate to drain, and xbqg sees 2.01 V. That deck was not kept. The following have not been run: mismatch samples, the crossings outside the three corners, stability in reset (unity gain through the reset switch), power-down leakage, noise, and clearing a non-zero v1 in reset. The loop benches take the operating point with the virtual grounds at VREFP only. The 0.9 V start of the input common mode has only been run in the step transients.
+At ff_hot with full-scale inputs, a scratch transient of the bootstrapped switch kept every device within VDD (1.98 V) apart from edge spikes. The gate node undershoots ground by about 60 mV at turn-off, so the cascode xbcas sees 2.04 V gate to drain, and xbqg sees 2.01 V. That deck was not kept. The following have not been run: stability in reset (unity gain through the reset switch), power-down leakage of the integrators alone, noise, and clearing a non-zero v1 in reset. The loop benches take the operating point with the virtual grounds at VREFP only. The 0.9 V start of the input common mode has only been run in the step transients.
 
-v1_reset_fs at ss_cold read -0.060 with the default step limit and +0.080 with a 20 ns limit (convert at ss_cold, schematic), while tt stays near 1e-5 in both. The figure is taken at the very instant int_rst falls, where the switch edges move the outputs, so it is a reading of an edge and not of the reset level. It should be read a few ns before release. That change has not been made or run.
+The crossings and the mismatch spread are in doc/crossings.md (make crossings and make mismatch, with int1 extracted). Two findings there are open. At ff, -40 C, 1.98 V with high resistors, where int1 gets 6.4 uA, the full-scale step of int_step is still 223 mV short 55 ns before ph2 ends and ends 14 mV low, because OTA1 slews back from the kick that the virtual grounds give its outputs when ph2 connects Cs1. convert still errs by only 0.001 of full scale there. With mismatch at tt, the output common mode in reset passes 20 mV at one of 30 seeds for int1 (20.7 mV) and at four for int2 (up to 28.2 mV). The int2 sinks carry the difference of two larger currents, so its small bias mirrors (xmbp_n 2/1, xmbp_p 4/1) set the error. Larger mirrors have not been tried. No row of the specification is on either figure.
+
+convert once flipped the quantizer on a long time step (tt_cold, in an earlier crossing run on the schematic, error 0.0072): the trapezoidal solution stepped 3.8 ns across the end of a lock window while the trigger output rang, and the trigger and the DFF master flipped in the middle of ph2. `.option method=gear` or a 0.5 ns step limit removed it in scratch runs, at 7.5 min a conversion against 4.8 min. The deck was not changed, and no later run has shown it.
 
 ### Quantizer
 
@@ -98,4 +102,5 @@ v1_reset_fs at ss_cold read -0.060 with the default step limit and +0.080 with a
 - pair_vds_min is the diode-side pair device. A 150 mV VDDA step down at ss_cold leaves it about 65 mV, so the pair leaves saturation during that step, although no extra transition results.
 - The DFF was checked only in a scratch run, not in a bench. Into 50 fF on d its clock-to-Q is 0.75 ns at tt and 1.2 to 1.3 ns at ss_cold.
 - Power-down was checked only in a scratch run: 0.9 nA from VDDA at ff_hot with pd high, ibias off and clk held high, with every inverter input of the trigger and its chain at a rail.
-- With the real bias in place of the bench's first current sources, the lock window spans 36.0 ns at ff_hot to 120.2 ns at ss_cold (bounce, in the whole signoff run), against 25 to 150 ns. The ss_cold figure was 84 ns with the earlier sources. The crossings where the window is longest (ss at -40 C with high resistors at 1.98 V) have not been run.
+- With the real bias in place of the bench's first current sources, the lock window spans 36.0 ns at ff_hot to 120.2 ns at ss_cold (bounce, in the whole signoff run), against 25 to 150 ns. The ss_cold figure was 84 ns with the earlier sources. Over the crossings it spans 27.6 ns (ff, 85 C, 1.62 V) to 135.1 ns (ff, -40 C, 1.98 V, high resistors), in doc/crossings.md.
+- At that longest window a switch kick at the start of ph1 can flip the trigger when v2 sits within about 2 mV of the threshold, and a bit then reaches the DFF wrong in one to four of eight tries, at tt as often as at the crossing, so the long lock is not the cause (lock_edge and lock_kick in crossings/hackle_lock_case.toml, case D3 in doc/design_review.rst). No such bit was seen in 512 converted bits at either corner. v2 still moves by up to 1.9 mV in ph1 at the crossing, so those benches compare the retimed bit with v2 at both ends of ph1. The first kick measurement also counted the trigger's kickback onto the preamplifier inputs, and it now reads only the first 30 ns of ph1.
