@@ -14,8 +14,8 @@ schematic with estimated wire loads, by signoff with one ngspice thread a run.
 
 | run | command | finished | netlists | verdict | simulation time |
 |---|---|---|---|---|---|
-| crossings/hackle_crossings.toml | `signoff run crossings/hackle_crossings.toml` | 2026-12-25 13:12 | hackle_int1 extracted, the rest schematic, of 8c47190 | PASS | 44 min |
-| crossings/hackle_mismatch.toml | `signoff run crossings/hackle_mismatch.toml` | 2026-12-25 12:51 | hackle_int1 extracted, the rest schematic, of 8c47190, with benches/int_offset.sp not yet committed | FAIL | 23 min |
+| crossings/hackle_crossings.toml | `signoff run crossings/hackle_crossings.toml` | 2026-12-25 13:12 | hackle_int1 extracted, the rest schematic, of 6d46333 | PASS | 44 min |
+| crossings/hackle_mismatch.toml | `signoff run crossings/hackle_mismatch.toml` | 2026-12-25 12:51 | hackle_int1 extracted, the rest schematic, of 6d46333 | FAIL | 23 min |
 
 ## Findings
 
