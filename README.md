@@ -16,27 +16,50 @@ hackle is a hard macro on SKY130 that digitises the slow diagnostic signals of a
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads, no layout yet), in one `signoff run signoff/hackle.toml` on this machine. It is the worst over the corners that the row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), with four fixed-seed mismatch samples for dc_transfer. The model, the int1 layout and the sequencer's own bench and flow are not built yet, so their rows have no figure. signoff/pending lists every row and part that is open.
+Every figure below comes from one run of .ci/run on a clean clone of commit c81216d with an empty HOME (`make test`, which runs `signoff run` on signoff/hackle.toml and signoff/hackle_int1.toml at once). The first integrator, hackle_int1, is drawn, and every bench simulates Magic's extraction of its layout. Every other block is still its schematic with estimated wire loads. Each figure is the worst over the corners that the row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), with four fixed-seed mismatch samples for dc_transfer. The model and the sequencer's own bench and flow are not built yet, so their rows have no figure. signoff/pending lists every row and part that is open.
 
-| row | limit | worst figure | bench |
+| row | limit | worst figure | source | bench |
+|---|---|---|---|---|
+| function_tt, function: error at +0.25 of full scale | at most 0.02 of full scale | 0.00096 (tt), 0.0019 (ff_hot) | extracted int1 | convert |
+| dc_transfer: error at -0.5, 0 and +0.5, with mismatch | at most 0.02 of full scale | 0.0053 (ff_hot, -0.5, sample 2) | extracted int1 | convert |
+| wakeup: power-down release to VALID | at most 20 us | 19.53 us | extracted int1 | convert |
+| active_power: analog supply while converting, tt | at most 0.55 mW | 0.210 mW | extracted int1 | convert |
+| powerdown_current: analog supply in power-down, ff_hot | at most 1 uA | 0.016 uA | extracted int1 | powerdown |
+| int1_pm_dm, int1_pm_cm: first integrator, ph2 | at least 55 deg | 84.5, 86.8 deg | extracted int1 | int1_loop |
+| int1_pm_dm on the drawn cell alone (hackle_int1.toml) | at least 55 deg | 84.5 deg | extracted int1 | int1_loop |
+| int2_pm_dm, int2_pm_cm: second integrator, ph2 | at least 45 deg | 88.9, 88.6 deg | schematic | int2_loop |
+| int1_pm_hold, int2_pm_hold: worst margin in ph1 | at least 45 deg | 79.2, 74.4 deg | extracted int1, schematic | int1_loop, int2_loop |
+| bias_startup: bias at 90% of its current | at most 5 us | 0.042 us | schematic | bias_startup |
+| bounce: extra transitions after a 150 mV rail bounce inside the lock window | 0 | 0 | schematic | bounce |
+| single_threshold: missed reverse steps after the window | 0 | 0 | schematic | bounce |
+| lock_window | 25 to 150 ns | 36.0 (ff_hot) to 120.2 ns (ss_cold) | schematic | bounce |
+| phase_gap, phase_gap_21: non-overlap of ph1 and ph2 | at least 2.5 ns | 3.14, 3.08 ns | schematic | clkgen |
+| sndr: -6 dBFS 1 kHz sine, on the model | at least 72 dB | not built | | |
+| model_agreement, logic_bench, logic_reset, flow_* | | not built | | |
+
+signoff's table labels the rows of the models configuration "met on the schematic" even where a bench holds the drawn cell. The run folders show that hackle_int1 is Magic's extraction in every bench of that configuration. In hackle_int1.toml, DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass, and the planted mim_unit fault (one Ci1 unit left out) fails LVS as it must.
+
+### The first integrator before and after extraction
+
+Before is the schematic with its estimated wire loads: the margins and unity-gain frequencies come from `signoff sim` runs of int1_loop at each corner on the schematic of commit 0fdebc5, and the conversion figures from the whole sign-off run of the previous landing. After is the clean-clone run above.
+
+| figure | corner | schematic | extracted |
 |---|---|---|---|
-| function_tt, function: error at +0.25 of full scale | at most 0.02 of full scale | 0.000 at every corner | convert |
-| dc_transfer: error at -0.5, 0 and +0.5, with mismatch | at most 0.02 of full scale | 0.0029 (tt, -0.5, sample 3) | convert |
-| wakeup: power-down release to VALID | at most 20 us | 19.53 us | convert |
-| active_power: analog supply while converting, tt | at most 0.55 mW | 0.206 mW | convert |
-| powerdown_current: analog supply in power-down, ff_hot | at most 1 uA | 0.0085 uA | powerdown |
-| int1_pm_dm, int1_pm_cm: first integrator, ph2 | at least 55 deg | 85.8, 85.0 deg | int1_loop |
-| int2_pm_dm, int2_pm_cm: second integrator, ph2 | at least 45 deg | 88.9, 88.6 deg | int2_loop |
-| int1_pm_hold, int2_pm_hold: worst margin in ph1 | at least 45 deg | 76.9, 74.4 deg | int1_loop, int2_loop |
-| bias_startup: bias at 90% of its current | at most 5 us | 0.042 us | bias_startup |
-| bounce: extra transitions after a 150 mV rail bounce inside the lock window | 0 | 0 | bounce |
-| single_threshold: missed reverse steps after the window | 0 | 0 | bounce |
-| lock_window | 25 to 150 ns | 36.0 (ff_hot) to 120.2 ns (ss_cold) | bounce |
-| phase_gap, phase_gap_21: non-overlap of ph1 and ph2 | at least 2.5 ns | 3.14, 3.08 ns | clkgen |
-| sndr: -6 dBFS 1 kHz sine, on the model | at least 72 dB | not built | |
-| model_agreement, logic_bench, logic_reset, flow_* | | not built | |
+| int1 differential phase margin, ph2 | tt / ss_cold / ff_hot | 86.7 / 89.6 / 85.8 deg | 85.1 / 87.3 / 84.5 deg |
+| int1 common-mode phase margin, ph2 | tt / ss_cold / ff_hot | 91.4 / 85.0 / 90.9 deg | 94.2 / 86.8 / 94.3 deg |
+| int1 worst margin, ph1 | tt / ss_cold / ff_hot | 77.3 / 78.3 / 76.9 deg | 79.3 / 83.3 / 79.2 deg |
+| int1 loop unity-gain frequency, ph2 | tt / ss_cold / ff_hot | 18.8 / 14.7 / 25.1 MHz | 12.9 / 10.2 / 16.8 MHz |
+| function error at +0.25 of full scale | worst corner | 0.000 | 0.0019 |
+| dc_transfer error, with mismatch | worst | 0.0029 | 0.0053 |
+| active power | tt | 0.206 mW | 0.210 mW |
 
-The int1 phase-margin rows hold on the schematic here, and the specification judges them on the extracted layout, which is not drawn yet. The whole run took 17 minutes on 8 CPUs, inside .ci/run on a clean clone.
+The unity-gain frequency falls by about a third because the extraction adds the bottom-plate and wiring capacitance of Ci1 to the OTA outputs (about 355 fF on each of outp and outn, counting coupling) and about 275 fF on each virtual ground. Every row still holds, and at the crossing where int1 gets the least bias its largest step is not settled at the end of ph2, as doc/crossings.md records. The cell measures 265.6 x 143.0 um (37 971 um2). Its picture, drawn from the GDS by layout/picture.py (`make plots`), is doc/hackle_int1_layout.png.
+
+Only hackle_int1 is drawn. The second integrator, the quantizer, the bias, the clock generator, the sequencer and the macro's top level are not drawn.
+
+The crossings that the specification's ranges allow and a 30-seed mismatch spread at tt are recorded in doc/crossings.md (`make crossings`, `make mismatch`, outside CI). Every row holds at all 13 crossing corners. The output common mode of both integrators in reset passes the project's 20 mV bound at a few mismatch seeds, which is listed in signoff/pending.
+
+The clean-clone run took 25 min 13 s on this machine's 8 CPUs and 182 CPU-minutes of user time.
 
 ## Use
 
@@ -45,19 +68,21 @@ make          # main job: one conversion of +0.25 of full scale at tt, printing 
 make test     # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make test` needs the project's sign-off command, `signoff`, which is installed on the design machine with ngspice 45, Icarus Verilog 13 and the sky130A PDK under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While any row stands in signoff/pending, the verdict is SIGNOFF OPEN. pytest and NumPy come from PyPI, and .ci/run installs them.
+`make test` needs the project's sign-off command, `signoff`, which is installed on the design machine with ngspice 45, Icarus Verilog 13 and the sky130A PDK under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While any row stands in signoff/pending, the verdict is SIGNOFF OPEN. pytest, NumPy and KLayout's Python module come from PyPI, and .ci/run installs them. Magic, Netgen and KLayout come with the design machine.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | ip/ | one SPICE subcircuit per block, hand-written, and the macro netlists hackle_core and hackle |
+| layout/ | the klayout.db script that draws hackle_int1, and the script that pictures it |
+| crossings/ | configurations and the table script of the crossing and mismatch records, run outside CI |
 | rtl/ | the wake-up sequencer and its co-simulation wrapper |
 | benches/ | ngspice decks, and the count script of the bounce bench |
 | tools/ | the mean-code script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design notes and the design review table |
+| doc/ | design notes, the design review table, the crossing record and the layout picture |
 
 ## Ports
 

@@ -77,6 +77,8 @@ The integrator peaks first came from the raw waveform, and two runs that differe
 
 CI's own duration on this machine (8 CPUs) was 17 min 4 s for .ci/run on a clean clone with an empty HOME, of which `signoff run` took 17 min, with eight ngspice runs at a time. It makes 39 convert runs, and the mismatch samples of dc_transfer are most of them.
 
+**The extracted int1 slows convert.** One convert run at ss_cold took 375 s of CPU with the extracted int1 against 264 s with its schematic, both on a loaded machine. Magic's netlist has one device a finger (202 MOS instances against the schematic's 80), and device evaluation dominates the run. A copy of the netlist with the fingers merged back into nf took 299 s, but sign-off would then simulate the project's own extraction instead of Magic's, so it was not adopted. With the drawn cell, .ci/run on a clean clone with an empty HOME took 25 min 13 s on 8 CPUs (make test 1511 s) and 182 CPU-minutes of user time, with signoff/hackle_int1.toml running beside signoff/hackle.toml.
+
 ## Open points
 
 ### Clock phases
