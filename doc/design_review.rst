@@ -138,8 +138,9 @@ part is not built yet.
      - The drawn cell's configuration runs beside the models configuration.
        The agreement bench measures only what a DC mean depends on, and
        coupling is taken from a step or a fast ripple.
-     - CI's duration and CPU-minutes with the drawn int1, to be recorded in
-       doc/notes.md. Not recorded yet.
+     - .ci/run on a clean clone with the drawn int1: 25 min 13 s on 8 CPUs
+       and 182 CPU-minutes, in doc/notes.md ("Run times"). The model,
+       agreement and logic benches are not built yet.
    * - L2
      - With the delay capacitor ten times too large the window grows to 0.36,
        0.58 and 1.2 us. A lock search that stops at 1.3 us never sees the
@@ -160,8 +161,8 @@ part is not built yet.
      - serious
      - The mim_unit fault has build = "make layout" and the reset_count fault
        has build = "make rtl".
-     - Fault mim_unit in signoff/hackle_int1.toml, which must fail lvs.
-       Fault reset_count is not built yet.
+     - Fault mim_unit in signoff/hackle_int1.toml, which fails lvs in the
+       clean-clone run. Fault reset_count is not built yet.
    * - L4
      - A 30-seed spread taken at tt outside CI would be typed into the model
        as its offset at every corner, while the model must take its
@@ -243,3 +244,16 @@ column.
        lock_kick (small_flip_mv, large_flip_mv), both in
        crossings/hackle_lock_case.toml at tt and at the crossing, where
        convert also errs by 0 at -0.5, +0.25 and +0.5 of full scale.
+   * - D4
+     - The first drawn int1 passed DRC and LVS and kept its margins, but
+       its bootstrapped switches and CMFB capacitors sat in other rows than
+       their devices, so each boosted node ran through a spine and took about
+       45 fF. At ss_cold the boost fell from 1.35 V to about 0.9 V, the Cs1
+       bottom plate floated up to VDDA in ph1, and convert erred by 0.109 of
+       full scale.
+     - serious
+     - Each bootstrapped switch now sits in one row with its capacitor and
+       both its wells, and the CMFB switches share a row with their
+       capacitors, which leaves 16 to 20 fF on the boosted nodes.
+     - convert (error_fs) and int_step at ss_cold, with the int1 layout
+       extracted; doc/notes.md.
