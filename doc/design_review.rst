@@ -184,9 +184,9 @@ part is not built yet.
 Cases from verification
 -----------------------
 
-These cases came up in simulation rather than in a review. The figures are
-from the schematic in ``signoff sim`` runs of the benches named in the last
-column.
+These cases came up in simulation rather than in a review. The figures come
+from ``signoff sim`` runs of the benches named in the last column, on the
+schematic unless a row says that the int1 layout was extracted.
 
 .. list-table::
    :header-rows: 1
