@@ -61,13 +61,13 @@ layout/hackle_int1.py draws the cell from layers. Devices sit in rows of groups 
 
 **Implant spacing inside the split pairs.** The cascode pairs are drawn as three diffusions (ABBA with breaks), and each diffusion had its own nsdm or psdm, 0.25 um apart (nsdm.1 and psdm.1 want 0.38 um). Each device group now has one implant over all its diffusions.
 
-**Array lines across the spine pads.** The met3 lines that carry the top plates and the bottom-plate collectors into their spines crossed the met3 landings of channel tracks on other spines (met3.2), and at vx_n two via3 overlapped. The script now raises the array in 50 nm steps until no line passes within 0.6 um of a landing, which took 3.3 um.
+**Array lines across the spine pads.** The met3 lines that carry the top plates and the bottom-plate collectors into their spines crossed the met3 landings of channel tracks on other spines (met3.2), and at vx_n two via3 overlapped. The script now raises the array in 50 nm steps until no line passes within 0.6 um of a landing, which takes 4.65 um in the committed layout.
 
 **MIM spacing in Magic.** Magic wants 1.34 um between a capm and any met3 of another capacitor, where the KLayout deck asks 0.5 um of met3 that does not touch a capm. The bottom-plate tabs that reach left across a column gap came within 0.64 um of the neighbour's capm. The column tracks now start 1.45 um from the left plate.
 
 **Latch-up distance.** With taps at the ends of each row only, the middle of the 55 um input pair lay more than 15 um from a tap (Magic's LU.2 and LU.3). Every group now has a tap rail under its devices, joined to its end taps.
 
-**The bootstrapped switch lost its boost after extraction.** The first extracted cell passed DRC and LVS and kept 85 degrees of margin, but convert at ss_cold gave an error of 0.109 of full scale, and int_step showed the d = 1 step at -22 mV instead of -118 mV. The bootstrap PMOS devices, the NMOS switches and the bootstrap capacitor sat in three rows, so by_p, bg_p and bx_p each ran through a spine and collected about 45 fF. The boost fell from 1.35 V to about 0.9 V at ss_cold, the input switch stayed near threshold, and the bottom plate of Cs1 floated up to VDDA in ph1 when the top plate was pulled to VREFP. The CMFB capacitor nodes (crp_o, crp_c) had 70 fF each for the same reason. Each bootstrapped switch now sits in one row with its capacitor and both its wells, and the CMFB switches share a row with their capacitors, which leaves 16 to 20 fF on the boosted nodes and 30 fF on the CMFB nodes. int_step at ss_cold then gives -115 and -120 mV for the d = 1 steps (schematic -118 and -120 mV) and convert an error of 0.0029.
+**The bootstrapped switch lost its boost after extraction.** The first extracted cell passed DRC and LVS and kept 85 degrees of margin, but convert at ss_cold gave an error of 0.109 of full scale, and int_step showed the d = 1 step at -22 mV instead of -118 mV. The bootstrap PMOS devices, the NMOS switches and the bootstrap capacitor sat in three rows, so by_p, bg_p and bx_p each ran through a spine and collected about 45 fF. The boost fell from 1.35 V to about 0.9 V at ss_cold, the input switch stayed near threshold, and the bottom plate of Cs1 floated up to VDDA in ph1 when the top plate was pulled to VREFP. The CMFB capacitor nodes (crp_o, crp_c) had 70 fF each for the same reason. Each bootstrapped switch now sits in one row with its capacitor and both its wells, and the CMFB switches share a row with their capacitors, which leaves 16 to 20 fF on the boosted nodes and 30 fF on the CMFB nodes. On the extracted cell, `signoff sim` of int_step at ss_cold then gives -115 and -120 mV for the d = 1 steps (schematic -118 and -120 mV), and convert at ss_cold an error of 0.0029 of full scale.
 
 ## Run times
 
