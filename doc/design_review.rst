@@ -244,6 +244,8 @@ schematic unless a row says that the int1 layout was extracted.
        lock_kick (small_flip_mv, large_flip_mv), both in
        crossings/hackle_lock_case.toml at tt and at the crossing, where
        convert also errs by 0 at -0.5, +0.25 and +0.5 of full scale.
+       These figures are from runs on the int1 schematic, made before
+       that configuration took the extracted cell, and were not rerun.
    * - D4
      - The first drawn int1 passed DRC and LVS and kept its margins, but
        its bootstrapped switches and CMFB capacitors sat in other rows than
