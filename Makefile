@@ -6,7 +6,7 @@ CONFIG := signoff/hackle.toml
 RTL := rtl/hackle_seq.sv rtl/hackle_seq_cosim.sv
 
 .PHONY: all rtl convert test pytest signoff pending crossings mismatch clean
-.PHONY: layout plots lock-case
+.PHONY: layout plots lock-case logic flow model bounce-margin
 
 all: convert
 
@@ -22,10 +22,24 @@ layout: build/gds/hackle_int1.gds
 build/gds/hackle_int1.gds: layout/hackle_int1.py ip/hackle_int1.spice
 	$(PYTHON_EXE) layout/hackle_int1.py
 
+# datasheet plots: layout, then the model, DC transfer and wake-up figures from
+# the run folders of the last whole `make signoff`
 plots: doc/hackle_int1_layout.png
+	$(PYTHON) tools/plots.py
 
 doc/hackle_int1_layout.png: build/gds/hackle_int1.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py build/gds/hackle_int1.gds $@
+
+# sequencer bench around the model, reset test, and the stock OpenROAD flow
+logic:
+	bash tb/run.sh
+
+flow:
+	bash flow/run.sh
+
+# model bench at tt: block runs, then SNDR and the ripple tone
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # main job: one conversion of +0.25 of full scale at tt
 convert: rtl layout
@@ -75,6 +89,10 @@ mismatch: layout
 	$(SIGNOFF) run -j 4 crossings/hackle_mismatch.toml || status=1; \
 	$(PYTHON) crossings/table.py || status=1; \
 	exit $$status
+
+# quantizer bounce margin with and without the trigger's positive feedback
+bounce-margin:
+	$(PYTHON) crossings/bounce_margin.py
 
 # lock window against the ph1 switch edges at ff, -40 C, 1.98 V, high R, and tt
 lock-case: rtl layout

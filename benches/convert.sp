@@ -49,6 +49,7 @@ cdata data 0 20f
 cvalid valid 0 20f
 
 .save v(data) v(valid) v(clk) i(vdda_src) v(xdut.int_rst) v(xdut.xcore.v1p) v(xdut.xcore.v1n)
++ v(pd) v(xdut.bias_en)
 + v(xdut.xcore.v2p) v(xdut.xcore.v2n)
 * XSPICE bridges cut the truncation-error tolerance to 1, which more than
 * doubles the run time; the analog default of 7 gave the same wake-up time
@@ -64,6 +65,13 @@ meas tran t_valid when v(valid)={vdd/2} rise=1
 meas tran t_reset when v(xdut.int_rst)={vdd/2} fall=1
 let wake = (t_valid - t_release)*1e6
 echo "wake_us = $&wake"
+
+* outputs in power-down, just before release
+let t_pd = t_release - 10n
+meas tran data_pd find v(data) at=$&t_pd
+meas tran valid_pd find v(valid) at=$&t_pd
+echo "data_pd_v = $&data_pd"
+echo "valid_pd_v = $&valid_pd"
 
 * integrators at reset release
 * Read 5 ns before int_rst falls, at the end of the last reset ph2 and clear of the
@@ -106,5 +114,11 @@ echo "v2_peak_fs = $&v2_peak"
 echo "# hackle convert bitstream, 128 bits after VALID" > bits.txt
 echo "# vin_fs $&vin_fs" >> bits.txt
 echo $&bits >> bits.txt
+
+* wake-up trace for the datasheet, at the function rows' input
+if vin_fs = 0.25
+  linearize v(pd) v(xdut.bias_en) v(xdut.int_rst) v(valid) v(xdut.xcore.v1p) v(xdut.xcore.v1n)
+  wrdata wakeup.txt v(pd) v(xdut.bias_en) v(xdut.int_rst) v(valid) v(xdut.xcore.v1p) v(xdut.xcore.v1n)
+end
 .endc
 .end

@@ -26,8 +26,8 @@ part is not built yet.
      - The planted circuit faults are a start-up device that never injects
        (fails bias_startup) and a DH delay capacitor ten times too large
        (moves the model's lock window and fails sndr).
-     - Fault bias_startup_dead (fails bias_startup). The delay-capacitor
-       fault waits for the model and is on the pending list.
+     - Fault bias_startup_dead (fails bias_startup) and fault dh_delay_cap
+       (fails sndr at ss_cold, doc/notes.md).
    * - R2
      - The white-noise budget was 20 uV where 6kT/(Cs1 OSR) gives 14 uV, and
        the OTA1 pair's 1/f noise at 20 um2 a device adds 18 to 25 uV, which
@@ -35,7 +35,10 @@ part is not built yet.
      - serious
      - Each OTA1 pair device is at least 100 um2. The model carries the 1/f
        term from .noise beside the white term.
-     - Device area in ip/hackle_int1.spice. The model is not built yet.
+     - Device area in ip/hackle_int1.spice. The model bench prints the
+       in-band term (noise_flicker_uv) beside the two white terms. It puts
+       OTA1's in-band noise at 24 to 27 uV, above this plan's figure for the
+       pair alone, and sndr_stretch is missed (signoff/pending).
    * - R3
      - On 2 cores, 48 convert runs at 3 minutes with the rest take 87
        minutes, inside the CI limit only while one convert run stays under
@@ -88,7 +91,8 @@ part is not built yet.
      - minor
      - 66560 samples (26 cycles), a 4-term Blackman-Harris window and five
        signal bins a side.
-     - Not built yet (the SNDR script and its tests are on the pending list).
+     - tools/sndr.py and tests/test_sndr.py, with a coherent and a
+       non-coherent record.
    * - R9
      - With v2 at 0.9 V at ss_cold the preamplifier tail sits near 0.2 V. A
        150 mV ground step leaves 0.05 V on it, and the preamplifier collapses
@@ -103,7 +107,8 @@ part is not built yet.
      - serious
      - PD clears every sequencer flop asynchronously and must be high while
        the supplies ramp. convert ramps them with PD high.
-     - convert (wake_us). The Icarus reset test is not built yet.
+     - convert (wake_us) and the Icarus reset test in tb/ (row
+       logic_reset), which starts every flop at X.
    * - R11
      - Reset drove Ci's output plate to VCM through a switch of 247 kohm at
        ss_cold while the OTA drove the same node, so v1 left reset near 0.8
@@ -139,8 +144,9 @@ part is not built yet.
        The agreement bench measures only what a DC mean depends on, and
        coupling is taken from a step or a fast ripple.
      - .ci/run on a clean clone with the drawn int1: 25 min 13 s on 8 CPUs
-       and 182 CPU-minutes, in doc/notes.md ("Run times"). The model,
-       agreement and logic benches are not built yet.
+       and 182 CPU-minutes, in doc/notes.md ("Run times"), and the
+       clean-clone run with the model, agreement, logic and flow benches
+       recorded there too.
    * - L2
      - With the delay capacitor ten times too large the window grows to 0.36,
        0.58 and 1.2 us. A lock search that stops at 1.3 us never sees the
@@ -152,7 +158,9 @@ part is not built yet.
        run of several microseconds with no cap, and times the lock against
        the DFF edge. The fault is first run by hand at each corner, and the
        corners that catch it are recorded.
-     - Fault dh_delay_cap. Not built yet, because it waits for the model.
+     - Fault dh_delay_cap in signoff/hackle.toml. By hand the window came
+       out at 697, 1128 and 465 ns, and only ss_cold failed sndr (65.1 dB),
+       as doc/notes.md records.
    * - L3
      - Faults run in a copy of the project and its build. A patch to the
        layout script leaves the clean GDS in place, so LVS still matches and
@@ -162,7 +170,8 @@ part is not built yet.
      - The mim_unit fault has build = "make layout" and the reset_count fault
        has build = "make rtl".
      - Fault mim_unit in signoff/hackle_int1.toml, which fails lvs in the
-       clean-clone run. Fault reset_count is not built yet.
+       clean-clone run. Fault reset_count (build = "make rtl") fails
+       logic_bench.
    * - L4
      - A 30-seed spread taken at tt outside CI would be typed into the model
        as its offset at every corner, while the model must take its
@@ -171,7 +180,8 @@ part is not built yet.
      - The model bench simulates one named fixed-seed mismatch sample at each
        corner for offset and coupling. The 30-seed run only documents the
        spread.
-     - The model bench. Not built yet.
+     - The model bench (model/bench.py), seed 2 at every corner. Where that
+       sample falls in the 30-seed spread is in doc/notes.md.
    * - L5
      - A 66560-bit record cut to 66000 bits holds 25.8 cycles and still reads
        almost normally through a Blackman-Harris window, so a test on a
@@ -179,7 +189,8 @@ part is not built yet.
      - minor
      - Every bitstream carries a ``# samples N`` header, and the SNDR script
        fails when it is missing or the count differs.
-     - The SNDR script's tests. Not built yet.
+     - tests/test_sndr.py (truncated, garbled, header missing and too
+       short, each through the command line).
 
 Cases from verification
 -----------------------

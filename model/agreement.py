@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""Agreement bench: one DC conversion from reset on transistors and on the model."""
+
+import os
+import pathlib
+import sys
+
+import characterise as blocks
+
+sys.path.insert(0, str(blocks.ROOT / "tools"))
+import mean_code  # noqa: E402
+
+
+def main():
+    try:
+        env = blocks.environment()
+        vin = float(os.environ["SIGNOFF_VIN_FS"])
+        folder = pathlib.Path(env["dir"])
+
+        # only what a DC mean depends on: gain, settling and threshold
+        parameters = {}
+        parameters.update(blocks.loops(env, folder))
+        parameters.update(blocks.settling(env, folder)[0])
+        parameters.update(blocks.quantizer(env, folder)[0])
+        blocks.report(parameters)
+
+        transistors = folder / "transistors"
+        transistors.mkdir(exist_ok=True)
+        deck = blocks.assemble("benches/convert.sp", env["header"], env["netlist"], transistors,
+                               "convert", {"vin_fs": vin})
+        blocks.run(deck, transistors, ("wake_us",))
+        circuit = mean_code.triangular_mean(mean_code.read_bits(transistors / "bits.txt"))
+
+        bits = blocks.model_run(folder, parameters, "dc", (f"+dc_fs={vin}", "+count=128"))
+        model = mean_code.triangular_mean(mean_code.read_bits(bits))
+    except KeyError as error:
+        print(f"agreement bench: {error} is not set", file=sys.stderr)
+        return 1
+    except (blocks.RunError, mean_code.BitstreamError, OSError, ValueError) as error:
+        print(f"agreement bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"transistor_mean_fs = {circuit:.6f}")
+    print(f"model_mean_fs = {model:.6f}")
+    print(f"dc_diff_fs = {abs(model - circuit):.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,7 +16,7 @@ hackle is a hard macro on SKY130 that digitises the slow diagnostic signals of a
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit c81216d with an empty HOME (`make test`, which runs `signoff run` on signoff/hackle.toml and signoff/hackle_int1.toml at once). The first integrator, hackle_int1, is drawn, and every bench simulates Magic's extraction of its layout. Every other block is still its schematic with estimated wire loads. Each figure is the worst over the corners that the row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), with four fixed-seed mismatch samples for dc_transfer. The model and the sequencer's own bench and flow are not built yet, so their rows have no figure. signoff/pending lists every row and part that is open.
+Every figure below comes from one whole sign-off run made on 2026-12-25 by `make signoff` on the tree of this revision (signoff/hackle.toml and signoff/hackle_int1.toml at once), whose verdict was SIGNOFF PASS for both. The first integrator, hackle_int1, is drawn, and every bench that holds it simulates Magic's extraction of its layout. Every other block is still its schematic with estimated wire loads. Each figure is the worst over the corners that the row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), with four fixed-seed mismatch samples for dc_transfer. doc/datasheet.md gives the corner of each figure and what the model carries.
 
 | row | limit | worst figure | source | bench |
 |---|---|---|---|---|
@@ -34,14 +34,20 @@ Every figure below comes from one run of .ci/run on a clean clone of commit c812
 | single_threshold: missed reverse steps after the window | 0 | 0 | schematic | bounce |
 | lock_window | 25 to 150 ns | 36.0 (ff_hot) to 120.2 ns (ss_cold) | schematic | bounce |
 | phase_gap, phase_gap_21: non-overlap of ph1 and ph2 | at least 2.5 ns | 3.14, 3.08 ns | schematic | clkgen |
-| sndr: -6 dBFS 1 kHz sine, on the model | at least 72 dB | not built | | |
-| model_agreement, logic_bench, logic_reset, flow_* | | not built | | |
+| sndr: -6 dBFS 1 kHz sine | at least 72 dB | 76.1 dB (ss_cold) | model, noise estimated from .noise | model |
+| sndr_stretch, stretch | at least 80 dB | 76.1 dB, missed at every corner | model | model |
+| ripple_stretch, stretch: in-band tone for 20 mVpp 5 kHz on VDDA | at most -66 dBFS | -74.6 dBFS (ss_cold) | model | model |
+| model_agreement: DC transfer, model against transistors | at most 0.01 of full scale | 0.0019 (ff_hot, -0.5) | model, extracted int1 | agreement |
+| logic_bench, logic_reset: sequencer bench around the model, reset test | 0 | 0, 0 | logic simulation in Icarus | logic |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 309.47 ns, 0.211 ns | OpenROAD flow, slow and fast with 5% derate | flow |
 
-signoff's table labels the rows of the models configuration "met on the schematic" even where a bench holds the drawn cell. The run folders show that hackle_int1 is Magic's extraction in every bench of that configuration. In hackle_int1.toml, DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass, and the planted mim_unit fault (one Ci1 unit left out) fails LVS as it must.
+signoff's table labels the rows of the models configuration "met on the schematic" even where a bench holds the drawn cell. The run folders show that hackle_int1 is Magic's extraction in every bench of that configuration. In hackle_int1.toml, DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass. All five planted faults are caught: mim_unit fails LVS, bias_startup_dead fails bias_startup, dh_even_chain fails single_threshold, reset_count fails logic_bench, and dh_delay_cap (a DH delay capacitor about ten times too large) fails sndr at ss_cold.
+
+The model's SNDR misses the 80 dB stretch row at every corner. Its noise is an estimate, and most of it is 1/f noise of OTA1's NMOS current sinks, which signoff/pending lists with the integrators' common mode under mismatch.
 
 ### The first integrator before and after extraction
 
-Before is the schematic with its estimated wire loads: the margins and unity-gain frequencies come from `signoff sim` runs of int1_loop at each corner on the schematic of commit 0fdebc5, and the conversion figures from the whole sign-off run of the previous landing. After is the clean-clone run above.
+Before is the schematic with its estimated wire loads: the margins and unity-gain frequencies come from `signoff sim` runs of int1_loop at each corner on the schematic of commit 0fdebc5, and the conversion figures from the whole sign-off run of the landing before it. After is the clean-clone run of c81216d, whose figures the run above repeats.
 
 | figure | corner | schematic | extracted |
 |---|---|---|---|
@@ -59,7 +65,7 @@ Only hackle_int1 is drawn. The second integrator, the quantizer, the bias, the c
 
 The crossings that the specification's ranges allow and a 30-seed mismatch spread at tt are recorded in doc/crossings.md (`make crossings`, `make mismatch`, outside CI). Every row holds at all 13 crossing corners. The output common mode of both integrators in reset passes the project's 20 mV bound at a few mismatch seeds, which is listed in signoff/pending.
 
-The clean-clone run took 25 min 13 s on this machine's 8 CPUs and 182 CPU-minutes of user time.
+With the drawn int1 and before the model, agreement, logic and flow benches were added, .ci/run on a clean clone took 25 min 13 s on this machine's 8 CPUs and 182 CPU-minutes of user time. The local run above, with those benches and a 120 CPU-minute record running beside it, took 49 min and 261 CPU-minutes.
 
 ## Use
 
@@ -67,6 +73,8 @@ The clean-clone run took 25 min 13 s on this machine's 8 CPUs and 182 CPU-minute
 make          # main job: one conversion of +0.25 of full scale at tt, printing its figures
 make test     # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 ```
+
+Other targets: `make model` (the model bench at tt), `make logic` and `make flow` (the sequencer's bench and flow), `make plots` (the datasheet plots, from the run folders of the last `make signoff`; it needs matplotlib from PyPI), and the records outside CI, `make crossings`, `make mismatch`, `make lock-case` and `make bounce-margin` (which needs ImageMagick's convert for its plot).
 
 `make test` needs the project's sign-off command, `signoff`, which is installed on the design machine with ngspice 45, Icarus Verilog 13 and the sky130A PDK under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While any row stands in signoff/pending, the verdict is SIGNOFF OPEN. pytest, NumPy and KLayout's Python module come from PyPI, and .ci/run installs them. Magic, Netgen and KLayout come with the design machine.
 
@@ -76,13 +84,16 @@ make test     # pytest, then signoff run on every configuration in signoff/, the
 |---|---|
 | ip/ | one SPICE subcircuit per block, hand-written, and the macro netlists hackle_core and hackle |
 | layout/ | the klayout.db script that draws hackle_int1, and the script that pictures it |
-| crossings/ | configurations and the table script of the crossing and mismatch records, run outside CI |
 | rtl/ | the wake-up sequencer and its co-simulation wrapper |
+| model/ | the real-number model, its bench top, and the model and agreement benches with their block runs |
+| tb/ | the sequencer's self-checking bench around the model and its reset test |
+| flow/ | the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd |
 | benches/ | ngspice decks, and the count script of the bounce bench |
-| tools/ | the mean-code script |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tools/ | the mean-code and SNDR scripts, and the datasheet plots |
+| crossings/ | configurations and scripts of the crossing, mismatch and bounce-margin records, run outside CI |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design notes, the design review table, the crossing record and the layout picture |
+| doc/ | datasheet, design notes, design review table, crossing and bounce-margin records, plots |
 
 ## Ports
 

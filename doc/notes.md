@@ -8,6 +8,12 @@ Each entry is a failure met while designing, with its cause and its fix, followe
 
 **VALID rose during the supply ramp.** Before PD crosses the bridge threshold on the ramp, the sequencer flops are X, and the output bridge drove X as half the supply, which the convert bench read as VALID at 0.66 us. The output bridge now drives X as 0, as an unpowered flop would, and PD, which rises with the supply, clears every flop as soon as it is read as high.
 
+**Icarus reads some known bits as unknown.** In Icarus 13, `$isunknown(a[i][j])` returned 1 for a bit of an unpacked array element picked with variable indices, even when the bit was 0 or 1, and the reset test reported 40 unknown outputs. The test now compares each bit against 0 and 1.
+
+**Bench clock drift.** Under `timescale 1ns/1ps` the 195.3125 ns half period rounds to 195.313 ns, so the bench clock ran at 390.626 ns and int_rst seemed to last 6250.016 ns. The sequencer benches and the model bench use 1ns/100fs.
+
+**Flow corners.** The flow times slow at ss_n40C_1v60 and fast at ff_n40C_1v95. The fast library at -40 C leaves less hold slack than the one at 100 C (0.211 against 0.225 ns), and the slow library's 1.60 V lies below the macro's 1.62 V floor.
+
 ## Bias
 
 **Bias PMOS headroom.** The first PMOS (16/4) needed 1.22 V of source-gate voltage at tt, which would have left about 0.27 V for the four-unit NMOS and the resistor at ss_cold. We doubled the width to 32/4 before the first ss_cold run.
@@ -55,6 +61,30 @@ The chain, driver and feedback sections of ip/hackle_clkgen.spice were first typ
 | still 92 uA in power-down after that | the preamplifier output was clamped to VSSA, which made it the source of xm2 while its gate sat at the input common mode, so current ran from xm3 through both pair devices | the output is clamped to VDDA by a PMOS, x is clamped low, and the bias diode is emptied by pd. The quantizer now draws 0.9 nA at ff_hot in power-down |
 | the bounce bench ran into signoff's 10 minute limit with an even delay chain | the trigger never switched, so the threshold search found no crossing and the bounce runs were sized from a 1 s sentinel | the deck prints missed_transitions and stops when the trigger does not follow the threshold ramp or a reverse step 300 ns late, and the count script accepts that stop |
 
+**What the lock buys.** doc/bounce_margin.md (`make bounce-margin`, outside CI) measures the margin of the quantizer with the lock and with the trigger's positive feedback held off by crossings/no_feedback.patch on a copy. Under a 150 mV bounce inside the window the trigger needs 1.25 to 1.9 mV of overdrive, against 3.1 to 5.6 mV without the feedback, and at 10 mV of overdrive it takes 333 to 495 mV of bounce, against 199 to 375 mV. The variant without feedback still meets the 150 mV row at every corner, so the bounce row alone does not show that the lock works. Four failures were met while building the record. The first deck kept every transient plot with all nodes and grew to about 1 GB, so it now destroys each plot and saves seven nodes. One pulse walk put falling-decision arrivals past the shorter falling window, so each decision polarity now has its own train and step. Steps of 5 ns missed the worst arrival of the variant without feedback (tt 396 against 375 mV, ff_hot 424 against 361 mV at 2.5 ns), so tt and ff_hot are rerun at 2.5 ns and searched again where that check fails, while ss_cold is not. At 0.625 mV of overdrive a held VDDA step slowed the decision from 66 to 93 ns at ff_hot, its return edge came before the decision, and the decisions fell into the next half period. That is kept as the failure at that overdrive.
+
+## Model and its bench
+
+model/hackle_model.sv updates both integrators once a clock with the switched-capacitor equations and finite OTA gain, lets each ph2 step settle as a two-pole loop with a kick and slewing, and times the quantizer's decision, lock and DFF edge in ns. model/bench.py measures its parameters at the corner from the decks benches/model_*.sp and the two loop decks, through signoff's header and cells, and model/agreement.py does the same for a DC conversion.
+
+**Our own ngspice runs stopped on the kit's models.** The first loop deck run by model/characterise.py ended with "Fatal: Dsub is negative" in an int2 sink. signoff's own runs start ngspice with `set ngbehavior=hsa` and `set ng_nomodcheck`, which the kit's models need. characterise.py now writes the same lines into the .spiceinit of its run folder.
+
+**Parameters read as nothing.** The first model read its parameter file with a `case` on a string, which Icarus 13 rejects at run time with a VVP error and then carries on with the nominal values. A lock sweep gave the same SNDR for every window. The names are now compared in an if-chain, and an unknown name stops the run (tests/test_model.py).
+
+**Slew rate from the steepest slope.** The largest ph2 step of int1 read 358 V/us as its steepest slope, which is the switch edge. A fit of the time to half the swing then gave 1.8 V/us, far below the bias. The waveform shows why: as ph2 closes, the input and DAC charge moves the virtual grounds at once, and the OTA outputs, loaded only by the CMFB capacitors, follow them the wrong way by 1.9 times the step at tt (0.56 times for int2) before they slew back at about 10 V/us (17 V/us for int2). The model now carries that kick, and model_step.sp measures the kick and the return slew between a quarter and three quarters of the way.
+
+**No signal at ss_cold.** The first model run at ss_cold printed sndr_db = -3.7 with the signal at -331 dBFS. int2_loop gives 105.8 degrees of margin there, the two-pole loop then had a negative second pole, and the model's states went to NaN. A margin above 89 degrees is now taken as 89, which is a single pole in effect.
+
+**Sampled noise too low at ss_cold.** .noise in the ph1 state gave 19.8 uV across Cs1 at ss_cold against 82.8 uV at tt. In the operating point the bootstrap capacitor has no DC path, so the boosted gate floats and the input switch sat off. model_noise.sp now holds each bootstrap capacitor at VDDA through 1 Gohm ties without noise, as each ph2 leaves it, which gives 69.8 uV at ss_cold (kT/C at -40 C).
+
+**Mismatch sample.** The model bench first drew seed 7, which puts the int1 offset at 0.02 mV, 0.01 sigma from the mean, so it said nothing about offset. Seed 2 is used at every corner. model_offset.sp has the netlist order of int_offset.sp, so at tt it draws the same devices: int1 +2.40 mV (+1.1 sigma of the 30 seeds in doc/crossings.md), int2 -4.95 mV (-1.1 sigma). The quantizer threshold in model_quant.sp is -2.77 mV at tt, against -2.84 mV (+0.2 sigma) for the same seed in the bounce deck.
+
+**Delay-capacitor fault by corner.** With tests/faults/dh_delay_cap.patch applied to a copy of the project, `signoff sim` of the model bench at each corner gave a window of 697 ns and 73.6 dB at tt, 1128 ns and 65.1 dB at ss_cold, and 465 ns and 75.1 dB at ff_hot. The whole sign-off run of the fault, after the noise deck took its bootstrap ties, gave the same windows with 74.1, 65.1 and 75.1 dB. Only ss_cold catches the fault, as the design review expected. With nominal parameters the model already loses bits at a 500 ns window: a decision that the lock pushes late into one period delays the next one too, so the limit is below the 0.7 us that one isolated reversal allows.
+
+**SNDR script reference.** The test of tools/sndr.py checks the SQNR of the ideal loop against the in-band power of its quantization error shaped by (1 - z^-1)^2. That transfer belongs to the error e = y - v2/(a1 a2), not to e = y - v2, and the reference reads it through a Hann window, because an unwindowed spectrum misread the in-band error by up to 1 dB at 1 kHz. The script reads 84.0 dB for the ideal loop from reset over 66560 samples, where the plan gave 84.8 dB. A record ten times longer reads 85.3 dB.
+
+**Noise above the plan.** .noise in the ph2 state puts OTA1's in-band noise, referred to its input, at 24 to 27 uV over 39 Hz to 10 kHz, against the 8 to 11 uV that the plan gave the input pair's flicker noise alone. The per-clock white terms are 70 to 99 uV sampled on Cs1 in ph1 and 110 to 146 uV on the virtual grounds at the end of ph2. The model gives 76.1 to 79.1 dB against the 72 dB row and misses the 80 dB stretch row. A per-device summary of the same .noise run on the int1 schematic at tt (24.7 uV in all) puts 14.8 uV in each NMOS current sink (xmsink_p and xmsink_n, 10/1), 7.5 uV in each input device (100/1) and 5.4 uV in each top PMOS source. The sinks were sized for current and headroom, not for 1/f noise, so larger sinks are the way to the stretch row. That changes the drawn cell and was not done here.
+
 ## Layout of the first integrator
 
 layout/hackle_int1.py draws the cell from layers. Devices sit in rows of groups (substrate, an n-well of one net, or MIM capacitors), each row with a channel of met2 tracks above it, one track a net. Every contact stripe and gate pad rises on met1 to its net's track. Nets that leave a row run on met4 spines right of the rows, and the Cs1/Ci1 array lies right of the spines. The failures below came from the kit's KLayout deck, Magic's full rules and the first simulations of the extracted cell.
@@ -91,7 +121,7 @@ The clock generator draws 42.7 uA at tt against the 25 uA of the plan. The eight
 
 The loop benches print 77.7 uA (int1_loop) and 49.5 uA (int2_loop) at tt from a supply that also feeds the bias, which takes 29.8 uA (bias_startup). That leaves about 48 uA for int1 and 20 uA for int2, as planned, and the whole analog supply takes 115 uA while converting at tt (convert, 0.206 mW).
 
-At ff_hot with full-scale inputs, a scratch transient of the bootstrapped switch kept every device within VDD (1.98 V) apart from edge spikes. The gate node undershoots ground by about 60 mV at turn-off, so the cascode xbcas sees 2.04 V gate to drain, and xbqg sees 2.01 V. That deck was not kept. The following have not been run: stability in reset (unity gain through the reset switch), power-down leakage of the integrators alone, noise, and clearing a non-zero v1 in reset. The loop benches take the operating point with the virtual grounds at VREFP only. The 0.9 V start of the input common mode has only been run in the step transients.
+At ff_hot with full-scale inputs, a scratch transient of the bootstrapped switch kept every device within VDD (1.98 V) apart from edge spikes. The gate node undershoots ground by about 60 mV at turn-off, so the cascode xbcas sees 2.04 V gate to drain, and xbqg sees 2.01 V. That deck was not kept. The following have not been run: stability in reset (unity gain through the reset switch), power-down leakage of the integrators alone, and clearing a non-zero v1 in reset. Noise is estimated from .noise by the model bench (see Model and its bench). The loop benches take the operating point with the virtual grounds at VREFP only. The 0.9 V start of the input common mode has only been run in the step transients.
 
 The crossings and the mismatch spread are in doc/crossings.md (make crossings and make mismatch, with int1 extracted). Two findings there are open. At ff, -40 C, 1.98 V with high resistors, where int1 gets 6.4 uA, the full-scale step of int_step is still 223 mV short 55 ns before ph2 ends and ends 14 mV low, because OTA1 slews back from the kick that the virtual grounds give its outputs when ph2 connects Cs1. convert still errs by only 0.001 of full scale there. With mismatch at tt, the output common mode in reset passes 20 mV at one of 30 seeds for int1 (20.7 mV) and at four for int2 (up to 28.2 mV). The int2 sinks carry the difference of two larger currents, so its small bias mirrors (xmbp_n 2/1, xmbp_p 4/1) set the error. Larger mirrors have not been tried. No row of the specification is on either figure.
 
@@ -100,7 +130,7 @@ convert once flipped the quantizer on a long time step (tt_cold, in an earlier c
 ### Quantizer
 
 - The lock window is measured at the trigger input. A reverse step counts as ignored when the trigger switches more than 5 ns later than its normal response after the preamplifier output crosses the trigger threshold, and lock_ns is that crossing time after the decision for the latest ignored step. Measured at the bench input it would be shorter by the preamplifier delay (about 45 ns).
-- With the lock enables tied off (no hysteresis at all) the bench still counts no extra transition at tt, because the preamplifier and the trigger input track the rails. The bounce row alone therefore does not show that the lock works, and lock_window and single_threshold carry that.
+- With the lock enables tied off (no hysteresis at all) the bench still counts no extra transition at tt, because the preamplifier and the trigger input track the rails. The bounce row alone therefore does not show that the lock works, and lock_window and single_threshold carry that. doc/bounce_margin.md measures the margin that the lock buys.
 - pair_vds_min is the diode-side pair device. A 150 mV VDDA step down at ss_cold leaves it about 65 mV, so the pair leaves saturation during that step, although no extra transition results.
 - The DFF was checked only in a scratch run, not in a bench. Into 50 fF on d its clock-to-Q is 0.75 ns at tt and 1.2 to 1.3 ns at ss_cold.
 - Power-down was checked only in a scratch run: 0.9 nA from VDDA at ff_hot with pd high, ibias off and clk held high, with every inverter input of the trigger and its chain at a rail.

@@ -1,0 +1,142 @@
+# hackle datasheet
+
+hackle is a hard macro on SKY130 that converts a slow differential signal into a 1-bit stream. It is a second-order, fully differential switched-capacitor delta-sigma modulator clocked at 2.56 MHz, and a decimation filter after it, which is not part of the macro, gives a 10 kHz band at an oversampling ratio of 128. It was designed for the diagnostics monitor of an optical transceiver, where it shares its supply and ground with SerDes logic. Its quantizer is a CMOS Schmitt trigger with dynamic hysteresis, which keeps one threshold but ignores disturbance on its input and on the rails for a lock window after every decision.
+
+```
+ VINP/VINN ──► INT1 ──► INT2 ──► preamp ► DH Schmitt ► DFF ──► DATA
+                ▲         ▲                              │
+                └─ d/db ──┴──────────────────────────────┘
+ CLK ──► clock phases      bias (beta multiplier)
+ PD  ──► sequencer (bias_en, clk_en, int_rst) ──────────────► VALID
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply and ground, 1.62 to 1.98 V |
+| VDDD, VSSD | supply | sequencer supply, the same rail as VDDA |
+| CLK | input | conversion clock, 2.56 MHz |
+| PD | input | power-down, active high |
+| VINP, VINN | input | differential input around VCM |
+| VREFP, VREFN | input | references, 1.30 V and 0.50 V; their difference is full scale |
+| VCM | input | common mode, 0.90 V |
+| DATA | output | the bit of each period, 1 for a positive decision |
+| VALID | output | high once the integrators have settled after a wake-up |
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| VDDA, VDDD | 1.62 to 1.98 V, one rail |
+| temperature | -40 to 85 C |
+| CLK | 2.56 MHz, 50% duty cycle |
+| full scale | VREFP - VREFN = 0.8 V differential |
+| input | VINP - VINN around VCM, tested from -0.5 to +0.5 of full scale |
+| source impedance | up to 1 kohm on each input and 50 ohm on each reference (as simulated) |
+| DATA, VALID load | 20 fF (as simulated) |
+
+PD must be high while the supplies ramp, because the macro has no power-on reset of its own.
+
+## Operation
+
+The first integrator samples the input in ph1 (CLK high) and integrates it in ph2, together with the reference charge that DATA selects. The second integrator does the same with the first one's output, and the quantizer reads it during the rest of the period. DATA is retimed at the end of ph1 and is stable around the rising edge of CLK, where it should be sampled. The mean of DATA, with 1 read as +1 and 0 as -1, follows the input in full scale: an input of +0.25 of full scale gives three ones for every zero on average.
+
+### Wake-up
+
+When PD falls, the sequencer takes the release in two flip-flops, then enables the bias and the clock phases together, holds both integrators in reset for 16 clocks and discards the next 32 bits. VALID rises on the 50th rising edge of CLK after the release, which is 19.53 us at 2.56 MHz. doc/wakeup.png shows one wake-up on transistors.
+
+### Power-down
+
+With PD high, the bias and the clock phases are off, every sequencer flip-flop is cleared, and the analog supply draws leakage only (0.016 uA at ff_hot with CLK running). DATA stays high and VALID low, as the table below gives.
+
+| output | state in power-down |
+|---|---|
+| DATA | high (1.8 V at tt, read by convert 10 ns before release) |
+| VALID | low (0 V, same run) |
+
+## Performance
+
+Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signoff run signoff/hackle_int1.toml` beside it), made on 2026-12-25 by `make signoff` on the tree of this revision. Its verdict was SIGNOFF PASS for both configurations. A row's worst figure is over the corners it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The source column says what was simulated: "extracted" where the bench holds hackle_int1 as Magic's extraction of its layout and the other blocks as schematics with estimated wire loads, "schematic" where no drawn block is in the bench, and "model" where the figure comes from the real-number model with parameters from transistor runs at the same corner. signoff's own table says "met on the schematic" for every row of this configuration, including those whose benches hold the extracted int1.
+
+| row | limit | worst figure | at | source | bench |
+|---|---|---|---|---|---|
+| function_tt: error at +0.25 of full scale, tt | at most 0.02 of full scale | 0.00096 | tt | extracted | convert |
+| function: error at +0.25 of full scale | at most 0.02 of full scale | 0.0019 | ff_hot | extracted | convert |
+| dc_transfer: error at -0.5, 0, +0.5, four mismatch samples | at most 0.02 of full scale | 0.0053 | ff_hot, -0.5, sample 2 | extracted | convert |
+| wakeup: PD release to VALID | at most 20 us | 19.53 us | tt | extracted | convert |
+| active_power | at most 0.55 mW | 0.210 mW | tt | extracted | convert |
+| powerdown_current | at most 1 uA | 0.016 uA | ff_hot | extracted | powerdown |
+| int1_pm_dm, int1_pm_cm: first integrator, ph2 | at least 55 deg | 84.5, 86.8 deg | ff_hot, ss_cold | extracted | int1_loop |
+| int2_pm_dm, int2_pm_cm: second integrator, ph2 | at least 45 deg | 88.9, 88.6 deg | ff_hot, ss_cold | schematic | int2_loop |
+| int1_pm_hold, int2_pm_hold: worst margin in ph1 | at least 45 deg | 79.2, 74.4 deg | ff_hot, ss_cold | extracted, schematic | int1_loop, int2_loop |
+| bias_startup | at most 5 us | 0.042 us | ss_cold | schematic | bias_startup |
+| bounce: extra transitions, 150 mV rail bounce in the lock window, 10 mV overdrive | 0 | 0 | every corner | schematic | bounce |
+| single_threshold: missed reverse steps after the window | 0 | 0 | every corner | schematic | bounce |
+| lock_window | 25 to 150 ns | 36.0 to 120.2 ns | ff_hot, ss_cold | schematic | bounce |
+| phase_gap, phase_gap_21 | at least 2.5 ns | 3.14, 3.08 ns | ff_hot | schematic | clkgen |
+| sndr: -6 dBFS 1 kHz sine, 10 kHz band | at least 72 dB | 76.1 dB | ss_cold | model, noise estimated from .noise | model |
+| sndr_stretch (stretch) | at least 80 dB | 76.1 dB, missed at every corner | ss_cold | model, noise estimated from .noise | model |
+| ripple_stretch (stretch): largest in-band tone, 20 mVpp 5 kHz on VDDA | at most -66 dBFS | -74.6 dBFS | ss_cold | model | model |
+| model_agreement: DC transfer, model against transistors | at most 0.01 of full scale | 0.0019 | ff_hot, -0.5 | model and extracted | agreement |
+| logic_bench: sequencer bench around the model | 0 failures | 0 of 4376 checks | | logic simulation | logic |
+| logic_reset: outputs unknown after PD | 0 | 0 of 20 | | logic simulation | logic |
+| flow_violations: routed sequencer | 0 | 0 | | OpenROAD flow | flow |
+| flow_setup_slack, flow_hold_slack: slow and fast, 5% derate | at least 0 ns | 309.47 ns, 0.211 ns | | OpenROAD flow | flow |
+
+The model's SNDR is 78.9 dB at tt and 79.1 dB at ff_hot. The planted faults were all caught in the same run: a dead start-up device fails bias_startup, an even DH chain fails single_threshold, a reset count of 15 fails logic_bench, and a DH delay capacitor of 708 fF in place of 74 fF stretches the window to 0.70, 1.13 and 0.46 us and fails sndr at ss_cold (65.1 dB), while tt (74.1 dB) and ff_hot (75.1 dB) still pass. In signoff/hackle_int1.toml the drawn cell passes the kit's KLayout DRC deck, Magic's full rules and LVS, and a Ci1 unit left out fails LVS.
+
+Only hackle_int1 is drawn. The crossings that the specification's ranges allow and a 30-seed mismatch spread are recorded in doc/crossings.md, outside CI.
+
+## Plots
+
+`make plots` draws every plot with tools/plots.py and layout/picture.py from the run folders of the last whole `make signoff`. The bounce-margin plot is drawn by its own record.
+
+| plot | from |
+|---|---|
+| doc/model_spectrum.png | the model at ss_cold, the corner of the lowest SNDR, from the model run of the sign-off run above (build/signoff/hackle/spec/model/ss_cold/sine.bits) |
+| doc/dc_transfer.png | error of the triangular mean from reset: transistor points from the nine agreement runs of the sign-off run above, and the model swept from -0.75 to +0.75 of full scale with the parameters that each corner's agreement run measured |
+| doc/wakeup.png | the convert run at tt, +0.25 of full scale, of the sign-off run above (extracted int1) |
+| doc/hackle_int1_layout.png | build/gds/hackle_int1.gds, drawn by layout/hackle_int1.py |
+| doc/bounce_margin.png | `make bounce-margin`, recorded in doc/bounce_margin.md (schematic of the quantizer and bias) |
+
+## What the lock buys
+
+The lock is what sets this quantizer apart, so we measured what it buys on transistors (`make bounce-margin`, doc/bounce_margin.md, outside CI). Each corner was run twice: as designed, and with the trigger's positive feedback held off by a patch on a copy (crossings/no_feedback.patch), which leaves a plain trigger at the same threshold. Two searches were made on each: the least input overdrive that leaves no extra transition under the specification's 150 mV bounce, and the largest bounce that leaves none at 10 mV of overdrive. Arrivals ran through the design's lock window.
+
+| corner | least overdrive at 150 mV, with lock | without feedback | largest bounce at 10 mV, with lock | without feedback |
+|---|---|---|---|---|
+| tt | 1.25 mV | 3.75 mV | 438 mV | 375 mV |
+| ss_cold | 1.88 mV | 3.12 mV | 333 mV | 199 mV |
+| ff_hot | 1.25 mV | 5.62 mV | 495 mV | 361 mV |
+
+The lock lowers the overdrive that survives a 150 mV bounce by 1.2 to 4.4 mV and raises the bounce that 10 mV survives by 63 to 134 mV. The plain trigger also meets the specification's row (150 mV at 10 mV) at every corner, because the preamplifier and the trigger's input track the rails, so the row alone does not show that the lock works. The margin the lock adds is largest at ss_cold for bounce and at ff_hot for overdrive. At ss_cold the tt and ff_hot refinement at 2.5 ns arrival steps was not run, so the 199 mV figure without feedback may be high.
+
+## The model
+
+model/hackle_model.sv is a real-number SystemVerilog model of the analog core, run in Icarus around the sequencer. Each clock it updates
+
+    v1[n+1] = alpha1 v1[n] + gamma1 a1 (u[n] - y[n])
+    v2[n+1] = alpha2 v2[n] + gamma2 (a2 (v1[n] + offset2) - b2 y[n])
+
+with a1 = 0.2, a2 = 0.5 and b2 = 0.2 from the capacitors of ip/, and alpha and gamma from each OTA's DC gain A (for int1, gamma1 = 1/(1 + (1 + a1)/A) and alpha1 = (1 + 1/A) gamma1). The input u holds the input, the int1 offset, the supply coupling times the VDDA deviation, and one Gaussian noise sample a clock. Each ph2 step first kicks the output the wrong way (the outputs follow the virtual grounds when ph2 closes), then slews back and settles as a loop of two poles with the measured crossover and margin. The quantizer reads v2 with its offset. It switches one decision delay after v2 crosses, a reversal that comes inside the lock window after a transition waits for the window to end, and the bit is lost when that decision comes after the DFF edge at the end of ph1.
+
+model/bench.py measures every parameter at its corner from transistor runs of the blocks (`signoff` gives it the corner's models and netlists, with hackle_int1 extracted), then runs the model for 66560 samples with a -6 dBFS 1 kHz sine, and again with a 20 mVpp 5 kHz ripple on VDDA. Offsets, coupling and the quantizer figures come from one fixed mismatch sample (seed 2). At tt that seed puts the int1 offset at +1.1 sigma and the int2 offset at -1.1 sigma of the 30-seed spread in doc/crossings.md. The noise is an estimate from .noise, because ngspice has no periodic noise analysis: kT/C noise sampled on Cs1 in ph1, the virtual-ground noise at the end of ph2, both taken as white samples a clock, and OTA1's in-band noise (mostly 1/f noise of its NMOS current sinks) referred to its input and spread as white noise of the same in-band power.
+
+| parameter | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|
+| int1 loop crossover, margin | 12.9 MHz, 85.1 deg | 10.2 MHz, 87.3 deg | 16.8 MHz, 84.5 deg | int1_loop (extracted) |
+| int2 loop crossover, margin | 16.4 MHz, 89.3 deg | 17.3 MHz, 105.8 deg | 22.2 MHz, 88.9 deg | int2_loop |
+| OTA DC gain, int1 / int2 | 73.2 / 71.8 dB | 73.2 / 71.2 dB | 72.7 / 71.3 dB | the loops' plateau over the feedback factor |
+| kick, int1 / int2 (of the step) | 1.90 / 0.56 | 1.74 / 0.50 | 1.83 / 0.53 | model_step |
+| slew, int1 / int2 | 9.9 / 17.1 V/us | 5.2 / 9.5 V/us | 15.6 / 27.1 V/us | model_step |
+| quantizer offset, delay, lock | 2.8 mV, 47.6 ns, 46.5 ns | 3.1 mV, 59.9 ns, 100.0 ns | 2.9 mV, 37.7 ns, 28.5 ns | model_quant, seed 2 |
+| int1 / int2 offset | 2.40 / -4.95 mV | 2.41 / 5.12 mV | 2.31 / -4.98 mV | model_offset, seed 2 |
+| supply coupling into int1 | 0.00043 FS/V | 0.0189 FS/V | 0.00029 FS/V | model_offset, 50 mV VDDA step in reset, seed 2 |
+| noise a clock, input-referred (estimate) | 330 uV | 301 uV | 355 uV | model_noise |
+| of which OTA1 in band | 25.8 uV | 24.0 uV | 27.3 uV | model_noise, 39 Hz to 10 kHz |
+| sndr_db / ripple tone | 78.9 dB / -97.5 dBFS | 76.1 dB / -74.6 dBFS | 79.1 dB / -97.1 dBFS | the model |
+
+The model's lock figure is the hold-off that the model applies: the time from a decision to the earliest switch of a reversal, less one decision delay. It is measured from one reverse step held after a decision in a run of 6 us, so a stretched window is never cut off. It is defined differently from the bounce bench's lock_window and reads shorter than it. A margin above 89 degrees is taken as 89 (int2 at ss_cold). The coupling at ss_cold is 44 times that at tt. The reset switches are slow there, and whether part of that figure is reset still settling after the step was not checked. The model has no output clipping, so it holds only inside the range the loop uses.
+
+model/agreement.py converts a DC input from reset on transistors (the convert deck) and on the model with the gain, settling and threshold that it measures at the same corner, and compares the triangular means of 128 bits after VALID. The two agree within 0.0019 of full scale at every corner and input, about two steps of the mean.
