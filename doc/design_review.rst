@@ -144,9 +144,9 @@ part is not built yet.
        The agreement bench measures only what a DC mean depends on, and
        coupling is taken from a step or a fast ripple.
      - .ci/run on a clean clone with the drawn int1: 25 min 13 s on 8 CPUs
-       and 182 CPU-minutes, in doc/notes.md ("Run times"), and the
-       clean-clone run with the model, agreement, logic and flow benches
-       recorded there too.
+       and 182 CPU-minutes, and with the model, agreement, logic and flow
+       benches 39 min 46 s and 253 CPU-minutes, over the half hour that CI
+       aims at. Both are in doc/notes.md ("Run times").
    * - L2
      - With the delay capacitor ten times too large the window grows to 0.36,
        0.58 and 1.2 us. A lock search that stops at 1.3 us never sees the

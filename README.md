@@ -65,7 +65,7 @@ Only hackle_int1 is drawn. The second integrator, the quantizer, the bias, the c
 
 The crossings that the specification's ranges allow and a 30-seed mismatch spread at tt are recorded in doc/crossings.md (`make crossings`, `make mismatch`, outside CI). Every row holds at all 13 crossing corners. The output common mode of both integrators in reset passes the project's 20 mV bound at a few mismatch seeds, which is listed in signoff/pending.
 
-With the drawn int1 and before the model, agreement, logic and flow benches were added, .ci/run on a clean clone took 25 min 13 s on this machine's 8 CPUs and 182 CPU-minutes of user time. The local run above, with those benches and a 120 CPU-minute record running beside it, took 49 min and 261 CPU-minutes.
+With the drawn int1 and before the model, agreement, logic and flow benches were added, .ci/run on a clean clone took 25 min 13 s on this machine's 8 CPUs and 182 CPU-minutes of user time. With them, .ci/run on a clean clone of be56769 with an empty HOME passed in 39 min 46 s (make test 2385 s) and 253 CPU-minutes of user time, with SIGNOFF PASS for both configurations and the same figures as the run above.
 
 ## Use
 

@@ -70,6 +70,8 @@ Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signo
 | int1_pm_dm, int1_pm_cm: first integrator, ph2 | at least 55 deg | 84.5, 86.8 deg | ff_hot, ss_cold | extracted | int1_loop |
 | int2_pm_dm, int2_pm_cm: second integrator, ph2 | at least 45 deg | 88.9, 88.6 deg | ff_hot, ss_cold | schematic | int2_loop |
 | int1_pm_hold, int2_pm_hold: worst margin in ph1 | at least 45 deg | 79.2, 74.4 deg | ff_hot, ss_cold | extracted, schematic | int1_loop, int2_loop |
+| int1_loop_vx, int1_loop_cm: loop-bench operating point | at most 10 mV, 20 mV | 4.85 mV, 6.39 mV | ff_hot, ss_cold | extracted | int1_loop |
+| int2_loop_vx, int2_loop_cm: loop-bench operating point | at most 10 mV, 20 mV | 3.49 mV, 6.53 mV | ff_hot, ss_cold | schematic | int2_loop |
 | bias_startup | at most 5 us | 0.042 us | ss_cold | schematic | bias_startup |
 | bounce: extra transitions, 150 mV rail bounce in the lock window, 10 mV overdrive | 0 | 0 | every corner | schematic | bounce |
 | single_threshold: missed reverse steps after the window | 0 | 0 | every corner | schematic | bounce |

@@ -109,6 +109,8 @@ CI's own duration on this machine (8 CPUs) was 17 min 4 s for .ci/run on a clean
 
 **The extracted int1 slows convert.** One convert run at ss_cold took 375 s of CPU with the extracted int1 against 264 s with its schematic, both on a loaded machine. Magic's netlist has one device a finger (202 MOS instances against the schematic's 80), and device evaluation dominates the run. A copy of the netlist with the fingers merged back into nf took 299 s, but sign-off would then simulate the project's own extraction instead of Magic's, so it was not adopted. With the drawn cell, .ci/run on a clean clone with an empty HOME took 25 min 13 s on 8 CPUs (make test 1511 s) and 182 CPU-minutes of user time, with signoff/hackle_int1.toml running beside signoff/hackle.toml.
 
+**CI passed its half hour with the model.** The model, agreement, logic and flow benches took .ci/run on a clean clone with an empty HOME to 39 min 46 s on 8 CPUs (make test 2385 s) and 253 CPU-minutes, against the 30 minutes that CI aims at and inside its 120. The nine agreement runs each carry a conversion on transistors and a step run, about 10 minutes in a row each, and the planted delay-capacitor fault reruns the model bench at the three corners after the spec, which adds about 5.5 minutes at the end.
+
 ## Open points
 
 ### Clock phases
