@@ -65,7 +65,7 @@ The chain, driver and feedback sections of ip/hackle_clkgen.spice were first typ
 
 ## Model and its bench
 
-model/hackle_model.sv updates both integrators once a clock with the switched-capacitor equations and finite OTA gain, lets each ph2 step settle as a two-pole loop with a kick and slewing, and times the quantizer's decision, lock and DFF edge in ns. model/bench.py measures its parameters at the corner from the decks benches/model_*.sp and the two loop decks, through signoff's header and cells, and model/agreement.py does the same for a DC conversion.
+model/hackle_model.sv updates both integrators once a clock with the switched-capacitor equations and finite OTA gain, lets each ph2 step settle as a two-pole loop with a kick and slewing, and times the quantizer's decision, lock and DFF edge in ns. model/bench.py measures its parameters at the corner from the decks benches/model_*.sp and the two loop decks, through signoff's header and cells, and model/agreement.py does the same for a DC conversion. The figures in this section come from `signoff sim` runs of those benches with hackle_int1 extracted, and from the whole sign-off run on the tree of be56769, unless an entry names another netlist.
 
 **Our own ngspice runs stopped on the kit's models.** The first loop deck run by model/characterise.py ended with "Fatal: Dsub is negative" in an int2 sink. signoff's own runs start ngspice with `set ngbehavior=hsa` and `set ng_nomodcheck`, which the kit's models need. characterise.py now writes the same lines into the .spiceinit of its run folder.
 
