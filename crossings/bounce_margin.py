@@ -4,10 +4,8 @@ import json
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -29,7 +27,6 @@ FIGURES = {"overdrive": "least_overdrive", "bounce": "largest_bounce"}
 PARALLEL = 3
 CHECKED = ["tt", "ff_hot"]
 FINE_STEP_NS = 2.5
-TIMEOUT_S = 90 * 60
 NETLIST = "schematic of hackle_quant (hackle_preamp, hackle_dh_schmitt, hackle_dff) and hackle_bias"
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
@@ -74,13 +71,9 @@ def simulate(variant, corner, label, settings):
         command += ["--at", setting]
     record = {"folder": str((root / folder).relative_to(ROOT)), "figures": {}, "trials": [], "error": ""}
     start = time.time()
-    process = subprocess.Popen(command, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                               start_new_session=True)
-    timer = threading.Timer(TIMEOUT_S, os.killpg, (process.pid, signal.SIGKILL))
-    timer.start()
+    process = subprocess.Popen(command, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     output = process.stdout.read().decode(errors="replace")
     _, status, usage = os.wait4(process.pid, 0)
-    timer.cancel()
     record["wall_s"] = time.time() - start
     record["cpu_s"] = usage.ru_utime + usage.ru_stime
     logs = sorted((root / folder / "spec" / BENCH).glob("*/run.log"))
@@ -96,7 +89,7 @@ def simulate(variant, corner, label, settings):
             elif TRIAL_LINE.match(line):
                 record["trials"].append(line)
     if os.WIFSIGNALED(status):
-        record["error"] = f"killed after {TIMEOUT_S // 60} min"
+        record["error"] = f"signoff sim ended by signal {os.WTERMSIG(status)}"
     elif os.WEXITSTATUS(status) != 0:
         record["error"] = f"signoff sim exit {os.WEXITSTATUS(status)}: " + " ".join(output.split())[-300:]
     elif len(logs) != 1:
