@@ -6,7 +6,7 @@ CONFIG := signoff/hackle.toml
 RTL := rtl/hackle_seq.sv rtl/hackle_seq_cosim.sv
 
 .PHONY: all rtl convert test pytest signoff pending crossings mismatch clean
-.PHONY: layout plots lock-case logic flow model bounce-margin
+.PHONY: layout merged plots lock-case logic flow model bounce-margin
 
 all: convert
 
@@ -21,6 +21,14 @@ layout: build/gds/hackle_int1.gds
 
 build/gds/hackle_int1.gds: layout/hackle_int1.py ip/hackle_int1.spice
 	$(PYTHON_EXE) layout/hackle_int1.py
+
+# Magic's extraction of hackle_int1 with each device's fingers merged back into
+# one instance, which signoff/hackle.toml simulates in its place
+merged: build/merged/hackle_int1.spice
+
+build/merged/hackle_int1.spice: build/gds/hackle_int1.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/hackle_int1.toml hackle_int1
+	$(PYTHON) layout/merge_fingers.py build/extracted/hackle_int1.spice $@
 
 # datasheet plots: layout, then the model, DC transfer and wake-up figures from
 # the run folders of the last whole `make signoff`
@@ -38,11 +46,11 @@ flow:
 	bash flow/run.sh
 
 # model bench at tt: block runs, then SNDR and the ripple tone
-model: layout
+model: merged
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # main job: one conversion of +0.25 of full scale at tt
-convert: rtl layout
+convert: rtl merged
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 0
 
 # tests, then sign-off; the pending list is printed whatever the verdict
@@ -58,7 +66,7 @@ pytest:
 
 # Both configurations run at once, so that the drawn cell's single-thread DRC
 # overlaps the simulations; each log is printed whole when both have ended.
-signoff: rtl layout
+signoff: rtl layout merged
 	@mkdir -p build/logs; status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

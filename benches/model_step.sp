@@ -63,7 +63,11 @@ cw_q3n o3n 0 30f $ estimated preamplifier input
 
 .control
 save o1p o1n o3p o3n
-tran 0.5n 10.57u
+* A 2 ns step limit; the truncation-error control sets the steps at the edges.
+* Against a 0.5 ns limit it runs in 18 s instead of 48 s (extracted int1, fingers
+* merged) and moves kick1 and kick2 by at most 0.9% (ff_hot) and the slew rates by
+* at most 0.25%, where 0.25 ns against 0.5 ns already moves the kicks by 0.3% at tt.
+tran 2n 10.57u
 let v1 = v(o1p) - v(o1n)
 let v3 = v(o3p) - v(o3n)
 

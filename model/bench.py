@@ -17,19 +17,22 @@ def main():
     try:
         env = blocks.environment()
         folder = pathlib.Path(env["dir"])
-        mismatch = blocks.mismatch_header(env["header"], folder)
+        quantizer_mismatch = blocks.mismatch_header(env["header"], folder, blocks.QUANTIZER_SEED)
+        integrator_mismatch = blocks.mismatch_header(env["header"], folder,
+                                                     blocks.INTEGRATOR_SEED)
 
         parameters = {}
         parameters.update(blocks.loops(env, folder))
         parameters.update(blocks.settling(env, folder)[0])
-        parameters.update(blocks.quantizer(env, folder, mismatch)[0])
-        parameters.update(blocks.offsets(env, folder, mismatch)[0])
+        parameters.update(blocks.quantizer(env, folder, quantizer_mismatch)[0])
+        parameters.update(blocks.offsets(env, folder, integrator_mismatch)[0])
         noise, noise_parts = blocks.noise(env, folder)
         parameters.update(noise)
         parameters["seed"] = 1
         blocks.report(parameters)
         blocks.report({f"noise_{key}": value for key, value in noise_parts.items()})
-        print(f"mismatch_seed = {blocks.MISMATCH_SEED}")
+        print(f"quantizer_mismatch_seed = {blocks.QUANTIZER_SEED}")
+        print(f"integrator_mismatch_seed = {blocks.INTEGRATOR_SEED}")
 
         sine = sndr.analyse(sndr.read_stream(blocks.model_run(folder, parameters, "sine", SINE)))
         ripple = sndr.analyse(sndr.read_stream(blocks.model_run(folder, parameters, "ripple",

@@ -15,9 +15,15 @@ BOLTZMANN = 1.380649e-23
 CS1 = 1.0
 CI1 = 5.0
 
-# The kit draws each device's mismatch in netlist order, so this seed gives
-# other devices in each deck; it is named so that every corner draws the same.
-MISMATCH_SEED = 2
+# The kit draws each device's mismatch in netlist order, so a seed gives other
+# devices in each deck; each is named so that every corner draws the same.
+# model_quant.sp holds only the quantizer and keeps seed 2. model_offset.sp holds
+# int1, whose merged fingers draw once a device, so seed 2 no longer gives it the
+# draws of Magic's per-finger netlist; seed 13 is the first of seeds 1 to 24 whose
+# offsets there at tt are at least those that seed 2 gave on Magic's netlist
+# (int1 +2.40 mV, int2 -4.95 mV) with the same signs: +2.59 and -10.3 mV.
+QUANTIZER_SEED = 2
+INTEGRATOR_SEED = 13
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Undefined parameter")
@@ -43,7 +49,7 @@ def netlist_cells(netlist):
     return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, flags=re.IGNORECASE | re.MULTILINE))
 
 
-def mismatch_header(header, folder, seed=MISMATCH_SEED):
+def mismatch_header(header, folder, seed):
     """Copy of the corner's header with the kit's mismatch on and a fixed seed."""
     text = pathlib.Path(header).read_text()
     if ".param MC_MM_SWITCH=0" not in text:

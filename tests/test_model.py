@@ -62,7 +62,7 @@ def test_header_without_mismatch_switch_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".option seed=1\n")
     with pytest.raises(characterise.RunError):
-        characterise.mismatch_header(header, tmp_path)
+        characterise.mismatch_header(header, tmp_path, characterise.QUANTIZER_SEED)
 
 
 def test_missing_figure_fails(tmp_path):
