@@ -180,8 +180,10 @@ part is not built yet.
      - The model bench simulates one named fixed-seed mismatch sample at each
        corner for offset and coupling. The 30-seed run only documents the
        spread.
-     - The model bench (model/bench.py), seed 2 at every corner. Where that
-       sample falls in the 30-seed spread is in doc/notes.md.
+     - The model bench (model/bench.py), seed 13 for the integrators'
+       offsets and coupling and seed 2 for the quantizer, the same at every
+       corner. Where those samples fall in the 30-seed spread is in
+       doc/notes.md.
    * - L5
      - A 66560-bit record cut to 66000 bits holds 25.8 cycles and still reads
        almost normally through a Blackman-Harris window, so a test on a

@@ -54,18 +54,20 @@ def test_other_lines_kept_and_header_says_so(tmp_path):
     assert ".ends cell_x" in text
 
 
-def test_only_a_magic_extraction_is_taken(tmp_path):
-    other = tmp_path / "schematic.spice"
-    other.write_text(CASE.read_text().replace("extracted by Magic", "schematic"))
-    done = run(other, tmp_path / "merged.spice")
+def refused(tmp_path, text, message):
+    source = tmp_path / "source.spice"
+    source.write_text(text)
+    done = run(source, tmp_path / "merged.spice")
     assert done.returncode == 1
-    assert "is not a Magic extraction" in done.stderr
+    assert message in done.stderr
     assert not (tmp_path / "merged.spice").exists()
 
 
+def test_only_a_magic_extraction_is_taken(tmp_path):
+    refused(tmp_path, CASE.read_text().replace("extracted by Magic", "schematic"),
+            "is not a Magic extraction")
+
+
 def test_unknown_parameter_stops_the_merge(tmp_path):
-    odd = tmp_path / "odd.spice"
-    odd.write_text(CASE.read_text().replace("w=4 l=0.15\nX4", "w=4 l=0.15 nf=2\nX4"))
-    done = run(odd, tmp_path / "merged.spice")
-    assert done.returncode == 1
-    assert "unexpected parameters" in done.stderr
+    refused(tmp_path, CASE.read_text().replace("w=4 l=0.15\nX4", "w=4 l=0.15 nf=2\nX4"),
+            "unexpected parameters")

@@ -77,7 +77,7 @@ model/hackle_model.sv updates both integrators once a clock with the switched-ca
 
 **Sampled noise too low at ss_cold.** .noise in the ph1 state gave 19.8 uV across Cs1 at ss_cold against 82.8 uV at tt. In the operating point the bootstrap capacitor has no DC path, so the boosted gate floats and the input switch sat off. model_noise.sp now holds each bootstrap capacitor at VDDA through 1 Gohm ties without noise, as each ph2 leaves it, which gives 69.8 uV at ss_cold (kT/C at -40 C).
 
-**Mismatch sample.** The model bench first drew seed 7, which puts the int1 offset at 0.02 mV, 0.01 sigma from the mean, so it said nothing about offset. Seed 2 is used at every corner. model_offset.sp has the netlist order of int_offset.sp, so at tt it draws the same devices: int1 +2.40 mV (+1.1 sigma of the 30 seeds in doc/crossings.md), int2 -4.95 mV (-1.1 sigma). The quantizer threshold in model_quant.sp is -2.77 mV at tt, against -2.84 mV (+0.2 sigma) for the same seed in the bounce deck.
+**Mismatch sample.** The model bench first drew seed 7, which puts the int1 offset at 0.02 mV, 0.01 sigma from the mean, so it said nothing about offset. Seed 2 is used at every corner. model_offset.sp has the netlist order of int_offset.sp, so at tt it draws the same devices: int1 +2.40 mV (+1.1 sigma of the 30 seeds in doc/crossings.md), int2 -4.95 mV (-1.1 sigma). The quantizer threshold in model_quant.sp is -2.77 mV at tt, against -2.84 mV (+0.2 sigma) for the same seed in the bounce deck. Since the benches simulate int1 with its fingers merged (see Run times), each int1 device draws its mismatch once, with the kit's sigma for the whole device, in place of one draw a finger, so the same seed gives other draws. In scratch runs of model_offset.sp on the merged netlist at tt, seed 2 then put int1 at +0.68 mV and int2 at +0.51 mV (+0.3 and +0.1 sigma), which says little about offset. model_offset.sp now takes seed 13, the first of seeds 1 to 24 whose offsets at tt are at least those of the earlier sample with the same signs: int1 +2.59 mV (+1.2 sigma), int2 -10.3 mV (-2.2 sigma). The same draw gives +0.88 and -32.1 mV at ss_cold and +2.49 and -10.1 mV at ff_hot (the clean-clone run of 3b645d8). Over those 24 seeds the merged netlist gives int1 offsets with a sigma of 2.19 mV (2.24 mV over the 30 seeds of doc/crossings.md on Magic's netlist) and int2 offsets with 5.64 mV (4.62 mV). model_quant.sp holds only the quantizer, whose draws the merge does not change, and keeps seed 2, so its threshold, delay and lock are the same as before.
 
 **Delay-capacitor fault by corner.** With tests/faults/dh_delay_cap.patch applied to a copy of the project, `signoff sim` of the model bench at each corner gave a window of 697 ns and 73.6 dB at tt, 1128 ns and 65.1 dB at ss_cold, and 465 ns and 75.1 dB at ff_hot. The whole sign-off run of the fault, after the noise deck took its bootstrap ties, gave the same windows with 74.1, 65.1 and 75.1 dB. Only ss_cold catches the fault, as the design review expected. With nominal parameters the model already loses bits at a 500 ns window: a decision that the lock pushes late into one period delays the next one too, so the limit is below the 0.7 us that one isolated reversal allows.
 
@@ -107,9 +107,67 @@ The integrator peaks first came from the raw waveform, and two runs that differe
 
 CI's own duration on this machine (8 CPUs) was 17 min 4 s for .ci/run on a clean clone with an empty HOME, of which `signoff run` took 17 min, with eight ngspice runs at a time. It makes 39 convert runs, and the mismatch samples of dc_transfer are most of them.
 
-**The extracted int1 slows convert.** One convert run at ss_cold took 375 s of CPU with the extracted int1 against 264 s with its schematic, both on a loaded machine. Magic's netlist has one device a finger (202 MOS instances against the schematic's 80), and device evaluation dominates the run. A copy of the netlist with the fingers merged back into nf took 299 s, but sign-off would then simulate the project's own extraction instead of Magic's, so it was not adopted. With the drawn cell, .ci/run on a clean clone with an empty HOME took 25 min 13 s on 8 CPUs (make test 1511 s) and 182 CPU-minutes of user time, with signoff/hackle_int1.toml running beside signoff/hackle.toml.
+**The extracted int1 slows convert.** One convert run at ss_cold took 375 s of CPU with the extracted int1 against 264 s with its schematic, both on a loaded machine. Magic's netlist has one device a finger (202 MOS instances against the schematic's 80), and device evaluation dominates the run. A copy of the netlist with the fingers merged back into nf took 299 s, but sign-off would then simulate the project's own extraction instead of Magic's, so it was not adopted. signoff's `extracted` key later made that possible, and the benches now simulate a merged netlist (below). With the drawn cell, .ci/run on a clean clone with an empty HOME took 25 min 13 s on 8 CPUs (make test 1511 s) and 182 CPU-minutes of user time, with signoff/hackle_int1.toml running beside signoff/hackle.toml.
 
 **CI passed its half hour with the model.** The model, agreement, logic and flow benches took .ci/run on a clean clone with an empty HOME to 39 min 46 s on 8 CPUs (make test 2385 s) and 253 CPU-minutes, against the 30 minutes that CI aims at and inside its 120. The nine agreement runs each carry a conversion on transistors and a step run, about 10 minutes in a row each, and the planted delay-capacitor fault reruns the model bench at the three corners after the spec, which adds about 5.5 minutes at the end.
+
+**CI over its half hour: where the time went.** Measured on this machine (8 CPUs, AMD EPYC; the earlier figures in this section were taken on 8-CPU machines that need not have been this one) from .ci/run on a clean clone of 7d1c1ab with an empty HOME and nothing else running: 31 min 58 s, 200.8 CPU-minutes of user time (make test 1917 s, of which the spec step of hackle.toml took 1612 s and its faults 289 s). A first such run, which shared the machine with up to three profiling runs for most of its time, took 34 min 8 s and 203.4 CPU-minutes. Run-minutes below are each run's wall time from its deck to its last file, with eight runs at a time, which is close to its CPU time.
+
+The 39 convert runs and the nine conversions inside the agreement runs were 85% of the run-minutes. One convert run at ss_cold, +0.25 of full scale, rerun alone with ngspice's `rusage all` (Magic's netlist): 217 s of CPU, 2461 equations, 42 868 accepted and 10 739 rejected time points, 229 400 Newton iterations (4.3 a time point). Of the analysis time, 63% went into device evaluation and matrix load, 16% into LU factoring (KLU), 4% into solving, 3% into the truncation-error estimate and 15% into the rest (the event-driven bridges, the co-simulated sequencer and bookkeeping). The run takes 104 accepted points a clock period in power-down, 225 during the wake-up and 238 while converting. Of those 238, 81 fall in the 20 ns after CLK rises and 79 in the 20 ns after it falls, where the bench's 1 ns clock edge arrives, the phase generator drives its eight 1 pF outputs and the integrators' switches follow, and the median step there is 0.15 ns. The other 58 fill the 350 ns between, at the deck's 5 ns step limit. The deck saves 11 vectors; what is saved was not varied.
+
+Inside the model bench (144 to 149 s a corner), model_step took 70 to 72 s, model_offset 48 to 49 s, the two model runs in Icarus 13 to 14 s, the two loop decks 4 to 6 s, model_quant 6 s and model_noise 1 to 2 s. Each agreement run (276 to 293 s) spent 79 to 84 s in the loop decks, model_step and model_quant, and 195 to 211 s in its conversion. The faults took 289 s at the end, all of it dh_delay_cap, whose model bench runs its three corners two at a time (signoff gives each of the four faults two of the eight cores). dh_even_chain reruns bounce at three corners, but each of those runs stops after its first threshold ramp, where the even chain never switches, and takes 6 s. bias_startup_dead takes 2 s and reset_count less than 1 s. signoff/hackle_int1.toml takes about 20 s beside it. signoff starts the runs in the order of the rows, with the locked limits file first, and the project cannot change that order, so the nine agreement runs start last, eight at once and the ninth when one of the others ends.
+
+Attempts, each on one conversion at ss_cold, +0.25 of full scale, or on the model's block decks, compared with the runs before:
+
+| attempt | CPU time | figures | kept |
+|---|---|---|---|
+| int1's extraction with its fingers merged back into one instance a device (layout/merge_fingers.py: 206 fingers as 84 devices, `m` and `mult`, junction areas and perimeters summed) | one conversion 160 s against 217 s (-26%); 1851 equations against 2461 | the same 42 909 accepted time points to 0.1%, the same bits and wake-up time, power 0.129368 against 0.129363 mW | yes |
+| a 20 ns step limit in convert, beside the merge | 147 s (-8%) | 34 459 accepted and 11 175 rejected points; another bitstream (error 0.00048 against 0.00096) and v1_peak_fs 0.394 against 0.419 | no: a small gain, and a long step across the end of a lock window once flipped the quantizer (Open points, Integrators) |
+| `.option method=gear` in convert, beside the merge | 237 s (+48%) | 65 661 accepted and 23 009 rejected points; error 0.0024 | no |
+| model_step at a 2 ns step limit in place of 0.5 ns | 18 s against 48 to 50 s at each corner | kick1 and kick2 move by 0.27% and 0.49% at tt, 0.28% and 0.04% at ss_cold, 0.65% and 0.87% at ff_hot; the slew rates by 0.25% at most. A 0.25 ns limit moves the kicks by 0.15% and 0.32% at tt against 0.5 ns | yes |
+| model_offset at a 2 ns step limit in place of 0.5 ns | 11 s against 30 s | the offsets move by up to 2.7%, but the coupling at ss_cold moves from -7.01 to -4.86 mV/V (31%) | no: that figure is sensitive to the run, for a reason not found |
+
+No ngspice tolerance or option and no bench source, row, sample, corner, input or fault was changed; model_step's step limit is the one change to a deck. signoff/hackle.toml names the merged netlist as hackle_int1's extraction (`extracted`), and signoff checks that it matches the schematic and holds at least half of Magic's capacitance. `make merged` builds it from `signoff extract` and layout/merge_fingers.py, and it is never committed. signoff/hackle_int1.toml and the records in crossings/ still simulate Magic's own netlist. Each merged device carries `m`, which ngspice multiplies, and `mult`, with which the kit draws one mismatch value for the whole device with the spread of the fingers' average, since the kit's sigma falls as the square root of W L mult. An nf device was not used: ngspice splits it into fingers of the right width, but the kit's corner shifts read its whole width, which moved the current by 1.3 to 2.3% at ss in a scratch run, while `m` and `mult` gave the per-finger netlist's current exactly.
+
+**CI inside its half hour.** .ci/run on a clean clone of 3b645d8 with an empty HOME, on the same machine with nothing else running: 21 min 15 s and 140.0 CPU-minutes of user time (make test 1274 s: spec 1114 s, faults 144 s), with SIGNOFF PASS for both configurations and every fault caught.
+
+| bench | runs | before: run-minutes, longest run | after: run-minutes, longest run |
+|---|---|---|---|
+| convert | 39 | 135.3, 233 s | 97.1, 161 s |
+| agreement | 9 | 42.7, 293 s | 26.9, 188 s |
+| model | 3 | 7.3, 149 s | 3.8, 77 s |
+| bounce | 3 | 6.9, 209 s | 7.0, 218 s |
+| flow | 1 | 1.1, 65 s | 1.1, 66 s |
+| clkgen | 3 | 0.8, 17 s | 0.8, 16 s |
+| powerdown | 1 | 0.2, 14 s | 0.2, 11 s |
+| int1_loop | 3 | 0.2, 4 s | 0.1, 3 s |
+| int2_loop, bias_startup, logic | 7 | 0.2, 1 s | 0.1, 1 s |
+| every run of the spec step | 65 | 194.5 | 137.2 |
+
+| step | before | after |
+|---|---|---|
+| spec step of hackle.toml | 1612 s | 1114 s |
+| faults of hackle.toml | 289 s (dh_delay_cap) | 144 s (dh_delay_cap 143 s) |
+| make test | 1917 s | 1274 s |
+| .ci/run, wall | 31 min 58 s | 21 min 15 s |
+| .ci/run, user CPU time | 200.8 CPU-minutes | 140.0 CPU-minutes |
+
+The conversions are 26 to 28% cheaper from the merge alone: convert's run-minutes fall by 28% and the agreement runs' conversions from 195 to 211 s to 144 to 159 s. The model bench halves (72 to 77 s a corner, model_step 18 to 19 s, model_offset 30 to 32 s), and with it the faults' tail. bounce, flow, clkgen and the loop decks did not change. The agreement runs still end the spec step: the last one ended 109 s (before) and 105 s (after) later than every other run.
+
+Figures before and after, from the two clean-clone runs. The rows on the three nominal conversions (function_tt, function, wakeup, active_power) and on the loop, bias, bounce, clock and power-down benches agree within 0.2%. Four of the twelve nominal conversions (convert at ss_cold and ff_hot, agreement at tt +0.5 and ss_cold 0) gave a bitstream that departs from the earlier one late in the run. The merged netlist has fewer equations and takes a slightly different set of time points (42 909 against 42 868 accepted at ss_cold), so its solutions differ in their last digits, and the loop can carry that into a bit. It moved one mean: agreement at tt, +0.5, transistor mean 0.4976 before and 0.4990 after, which takes that dc_diff_fs from 0.0014 to 0.0000.
+
+| figure | before | after | why |
+|---|---|---|---|
+| dc_transfer, worst of 36 | 0.0053 (ff_hot, -0.5, sample 2) | 0.0038 (ss_cold, -0.5, sample 4) | other mismatch draws: each merged device draws once |
+| dc_transfer, mean of 36 | 0.0018 | 0.0016 | the same |
+| model_agreement, worst | 0.0019 (ff_hot, -0.5) | 0.0019 (ff_hot, -0.5) | |
+| sndr tt / ss_cold / ff_hot | 78.9 / 76.1 / 79.1 dB | 79.5 / 75.8 / 78.8 dB | see below |
+| ripple_stretch tt / ss_cold / ff_hot | -97.5 / -74.6 / -97.1 dBFS | -96.6 / -83.9 / -98.7 dBFS | the coupling in the new integrator draw: 0.0189 against -0.0013 FS/V at ss_cold |
+| int1 / int2 offset in the model, tt | +2.40 / -4.95 mV (seed 2) | +2.59 / -10.3 mV (seed 13) | Mismatch sample, in Model and its bench |
+| kick1, kick2 at tt | 1.902, 0.560 | 1.907, 0.563 | model_step's step limit |
+| dh_delay_cap: sndr at tt / ss_cold / ff_hot | 74.1 / 65.1 / 75.1 dB | 73.9 / 66.1 / 75.7 dB | caught at ss_cold both times |
+
+The SNDR moves by up to 0.56 dB. Running the model with the earlier parameters and only the step figures taken from the new run gives 79.4, 75.8 and 79.1 dB, and with only the offsets and coupling taken, 79.0, 76.1 and 78.8 dB. That is no trend in the figures: the SNDR of one 66 560-sample record moves by as much for any small change. Scaling kick1 alone by 1.0001 or 0.9999 moved it from 78.91 to 78.82 and 79.30 dB at tt, and four other noise seeds spread it over 0.88 dB at tt and 0.96 dB at ss_cold.
 
 ## Open points
 
