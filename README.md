@@ -16,7 +16,7 @@ hackle is a hard macro on SKY130 that digitises the slow diagnostic signals of a
 
 ## Results
 
-Every figure below comes from one whole sign-off run: .ci/run on a clean clone of 3b645d8 with an empty HOME, made on 2026-12-25 (`make test`, which runs signoff/hackle.toml and signoff/hackle_int1.toml at once), whose verdict was SIGNOFF PASS for both. Later commits changed only documents and plots. The first integrator, hackle_int1, is drawn. Every bench of signoff/hackle.toml that holds it simulates Magic's extraction of its layout with each device's fingers merged back into one instance (`m` and `mult`) by layout/merge_fingers.py, a netlist that `make merged` builds and that is never committed; signoff checks that it matches the schematic and holds at least half of Magic's capacitance. signoff/hackle_int1.toml simulates Magic's own netlist, one device a finger. Every other block is still its schematic with estimated wire loads. Each figure is the worst over the corners that the row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), with four fixed-seed mismatch samples for dc_transfer. doc/datasheet.md gives the corner of each figure and what the model carries.
+Every figure below comes from one whole sign-off run: .ci/run on a clean clone of 3b645d8 with an empty HOME, made on 2026-12-25 (`make test`, which runs signoff/hackle.toml and signoff/hackle_int1.toml at once), whose verdict was SIGNOFF PASS for both. Later commits changed documents, plots, one test's helper and the wording of a pending row, and .ci/run on a clean clone of 3459adf repeated every figure to the digit. The first integrator, hackle_int1, is drawn. Every bench of signoff/hackle.toml that holds it simulates Magic's extraction of its layout with each device's fingers merged back into one instance (`m` and `mult`) by layout/merge_fingers.py, a netlist that `make merged` builds and that is never committed; signoff checks that it matches the schematic and holds at least half of Magic's capacitance. signoff/hackle_int1.toml simulates Magic's own netlist, one device a finger. Every other block is still its schematic with estimated wire loads. Each figure is the worst over the corners that the row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), with four fixed-seed mismatch samples for dc_transfer. doc/datasheet.md gives the corner of each figure and what the model carries.
 
 | row | limit | worst figure | source | bench |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ With the drawn int1 and before the model, agreement, logic and flow benches were
 
 ### CI time
 
-.ci/run on a clean clone with an empty HOME, on this machine's 8 CPUs with nothing else running, before (7d1c1ab) and after (3b645d8) the benches took the merged int1 netlist and model_step a 2 ns step limit. Both ended in SIGNOFF PASS for both configurations with every planted fault caught. Run-minutes are each run's wall time from its deck to its last file, eight runs at a time. doc/notes.md (Run times) has the profile, every attempt and the figures before and after.
+.ci/run on a clean clone with an empty HOME, on this machine's 8 CPUs with nothing else running, before (7d1c1ab) and after (3b645d8) the benches took the merged int1 netlist and model_step a 2 ns step limit. Both ended in SIGNOFF PASS for both configurations with every planted fault caught. A second run after, of 3459adf, took 20 min 49 s and 138.2 CPU-minutes. Run-minutes are each run's wall time from its deck to its last file, eight runs at a time. doc/notes.md (Run times) has the profile, every attempt and the figures before and after.
 
 | | before | after |
 |---|---|---|

@@ -113,7 +113,7 @@ CI's own duration on this machine (8 CPUs) was 17 min 4 s for .ci/run on a clean
 
 **CI over its half hour: where the time went.** Measured on this machine (8 CPUs, AMD EPYC; the earlier figures in this section were taken on 8-CPU machines that need not have been this one) from .ci/run on a clean clone of 7d1c1ab with an empty HOME and nothing else running: 31 min 58 s, 200.8 CPU-minutes of user time (make test 1917 s, of which the spec step of hackle.toml took 1612 s and its faults 289 s). A first such run, which shared the machine with up to three profiling runs for most of its time, took 34 min 8 s and 203.4 CPU-minutes. Run-minutes below are each run's wall time from its deck to its last file, with eight runs at a time, which is close to its CPU time.
 
-The 39 convert runs and the nine conversions inside the agreement runs were 85% of the run-minutes. One convert run at ss_cold, +0.25 of full scale, rerun alone with ngspice's `rusage all` (Magic's netlist): 217 s of CPU, 2461 equations, 42 868 accepted and 10 739 rejected time points, 229 400 Newton iterations (4.3 a time point). Of the analysis time, 63% went into device evaluation and matrix load, 16% into LU factoring (KLU), 4% into solving, 3% into the truncation-error estimate and 15% into the rest (the event-driven bridges, the co-simulated sequencer and bookkeeping). The run takes 104 accepted points a clock period in power-down, 225 during the wake-up and 238 while converting. Of those 238, 81 fall in the 20 ns after CLK rises and 79 in the 20 ns after it falls, where the bench's 1 ns clock edge arrives, the phase generator drives its eight 1 pF outputs and the integrators' switches follow, and the median step there is 0.15 ns. The other 58 fill the 350 ns between, at the deck's 5 ns step limit. The deck saves 11 vectors; what is saved was not varied.
+The 39 convert runs and the nine conversions inside the agreement runs were 85% of the run-minutes. One convert run at ss_cold, +0.25 of full scale, rerun alone with ngspice's `rusage all` (Magic's netlist): 217 s of CPU, 2461 equations, 42 868 accepted and 10 739 rejected time points, 229 400 Newton iterations (4.3 a time point). Of the analysis time, 63% went into device evaluation and matrix load, 16% into LU factoring (KLU), 4% into solving, 3% into the truncation-error estimate and 15% elsewhere, which ngspice's accounting does not split (the event-driven bridges, the co-simulated sequencer and the step control are in it). The run takes 104 accepted points a clock period in power-down, 225 during the wake-up and 238 while converting. Of those 238, 81 fall in the 20 ns after CLK rises and 79 in the 20 ns after it falls, where the bench's 1 ns clock edge arrives, the phase generator drives its eight 1 pF outputs and the integrators' switches follow, and the median step there is 0.15 ns. The other 58 fill the 350 ns between, at the deck's 5 ns step limit. The deck saves 11 vectors; what is saved was not varied.
 
 Inside the model bench (144 to 149 s a corner), model_step took 70 to 72 s, model_offset 48 to 49 s, the two model runs in Icarus 13 to 14 s, the two loop decks 4 to 6 s, model_quant 6 s and model_noise 1 to 2 s. Each agreement run (276 to 293 s) spent 79 to 84 s in the loop decks, model_step and model_quant, and 195 to 211 s in its conversion. The faults took 289 s at the end, all of it dh_delay_cap, whose model bench runs its three corners two at a time (signoff gives each of the four faults two of the eight cores). dh_even_chain reruns bounce at three corners, but each of those runs stops after its first threshold ramp, where the even chain never switches, and takes 6 s. bias_startup_dead takes 2 s and reset_count less than 1 s. signoff/hackle_int1.toml takes about 20 s beside it. signoff starts the runs in the order of the rows, with the locked limits file first, and the project cannot change that order, so the nine agreement runs start last, eight at once and the ninth when one of the others ends.
 
@@ -129,7 +129,7 @@ Attempts, each on one conversion at ss_cold, +0.25 of full scale, or on the mode
 
 No ngspice tolerance or option and no bench source, row, sample, corner, input or fault was changed; model_step's step limit is the one change to a deck. signoff/hackle.toml names the merged netlist as hackle_int1's extraction (`extracted`), and signoff checks that it matches the schematic and holds at least half of Magic's capacitance. `make merged` builds it from `signoff extract` and layout/merge_fingers.py, and it is never committed. signoff/hackle_int1.toml and the records in crossings/ still simulate Magic's own netlist. Each merged device carries `m`, which ngspice multiplies, and `mult`, with which the kit draws one mismatch value for the whole device with the spread of the fingers' average, since the kit's sigma falls as the square root of W L mult. An nf device was not used: ngspice splits it into fingers of the right width, but the kit's corner shifts read its whole width, which moved the current by 1.3 to 2.3% at ss in a scratch run, while `m` and `mult` gave the per-finger netlist's current exactly.
 
-**CI inside its half hour.** .ci/run on a clean clone of 3b645d8 with an empty HOME, on the same machine with nothing else running: 21 min 15 s and 140.0 CPU-minutes of user time (make test 1274 s: spec 1114 s, faults 144 s), with SIGNOFF PASS for both configurations and every fault caught.
+**CI inside its half hour.** .ci/run on a clean clone of 3b645d8 with an empty HOME, on the same machine with nothing else running: 21 min 15 s and 140.0 CPU-minutes of user time (make test 1274 s: spec 1114 s, faults 144 s), with SIGNOFF PASS for both configurations and every fault caught. A second such run, of 3459adf (documents, plots and one test's helper changed), gave the same figures in every row to the digit, in 20 min 49 s and 138.2 CPU-minutes (make test 1248 s: spec 1095 s, faults 138 s).
 
 | bench | runs | before: run-minutes, longest run | after: run-minutes, longest run |
 |---|---|---|---|
