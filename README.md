@@ -61,7 +61,7 @@ Before is the schematic with its estimated wire loads: the margins and unity-gai
 
 The unity-gain frequency falls by about a third because the extraction adds the bottom-plate and wiring capacitance of Ci1 to the OTA outputs (about 355 fF on each of outp and outn, counting coupling) and about 275 fF on each virtual ground. Every row still holds, and at the crossing where int1 gets the least bias its largest step is not settled at the end of ph2, as doc/crossings.md records. The cell measures 265.6 x 143.0 um (37 971 um2). Its picture, drawn from the GDS by layout/picture.py (`make plots`), is doc/hackle_int1_layout.png.
 
-Only hackle_int1 is drawn. The second integrator, the quantizer, the bias, the clock generator, the sequencer and the macro's top level are not drawn.
+Only hackle_int1 is drawn. The second integrator, the quantizer, the bias, the clock generator, the sequencer and the macro's top level are not drawn. The sinc3 decimator and the input multiplexer, which the specification leaves to later work, are not built, and signoff/pending lists both.
 
 The crossings that the specification's ranges allow and a 30-seed mismatch spread at tt are recorded in doc/crossings.md (`make crossings`, `make mismatch`, outside CI). Every row holds at all 13 crossing corners. The output common mode of both integrators in reset passes the project's 20 mV bound at a few mismatch seeds, which is listed in signoff/pending.
 
