@@ -4,6 +4,7 @@ import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -87,9 +88,27 @@ def assemble(deck, header, netlist, folder, name, params=None):
     lines = pathlib.Path(ROOT / deck).read_text().splitlines()
     head = [lines[0], f".include {header}", f".include {netlist}"]
     head += [f".param {key}={value}" for key, value in (params or {}).items()]
+    body = [local_logic(line, folder) for line in expand(lines[1:], cells)]
     path = pathlib.Path(folder) / f"{name}.sp"
-    path.write_text("\n".join(head + expand(lines[1:], cells)) + "\n")
+    path.write_text("\n".join(head + body) + "\n")
     return path
+
+
+def local_logic(line, folder):
+    """A d_cosim model line with its compiled logic copied into the run folder.
+
+    ngspice lowercases the path in sim_args, so an absolute path breaks in any folder
+    whose name holds a capital letter; signoff's own runs use a relative name too.
+    """
+    found = re.search(r'sim_args=\["([^"]+)"\]', line)
+    if not found:
+        return line
+    source = pathlib.Path(found.group(1))
+    if not source.is_file():
+        raise RunError(f"compiled logic {source} is missing (make rtl builds it)")
+    local = pathlib.Path(folder) / source.name
+    shutil.copyfile(source, local)
+    return line.replace(found.group(0), f'sim_args=["./{source.name}"]')
 
 
 def run(deck, folder, expect=()):

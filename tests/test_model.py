@@ -70,3 +70,23 @@ def test_missing_figure_fails(tmp_path):
     deck.write_text("no figures\n.control\necho done\n.endc\n.end\n")
     with pytest.raises(characterise.RunError):
         characterise.run(deck, tmp_path, ("pm_dm",))
+
+
+# compiled logic in our own decks
+
+def test_cosim_logic_is_copied_under_a_relative_name(tmp_path):
+    # ngspice lowercases sim_args, so an absolute path with a capital letter breaks
+    logic = tmp_path / "Build" / "seq.vvp"
+    logic.parent.mkdir()
+    logic.write_text("#! vvp\n")
+    run = tmp_path / "Run"
+    run.mkdir()
+    line = f'.model seq_logic d_cosim simulation="ivlng" sim_args=["{logic}"]'
+    assert characterise.local_logic(line, run) == '.model seq_logic d_cosim simulation="ivlng" sim_args=["./seq.vvp"]'
+    assert (run / "seq.vvp").read_text() == "#! vvp\n"
+
+
+def test_missing_cosim_logic_fails_at_once(tmp_path):
+    line = f'.model seq_logic d_cosim simulation="ivlng" sim_args=["{tmp_path / "none.vvp"}"]'
+    with pytest.raises(characterise.RunError, match="make rtl"):
+        characterise.local_logic(line, tmp_path)
