@@ -2,48 +2,55 @@
 .subckt hackle_int1 vdda vssa inp inn refp refn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb d db rst oa_p oa_n outp outn vx_p vx_n cmc ibias
 
 * bias
-xmb_in ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 10 uA pin diode, also the cmc refresh level
-xmbp_n vbp ibias vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA into the vbp diode
-xmbp_p vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of a current source at 5 uA
-xmbpc_n vbpc ibias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
-xmbpc_p vbpc vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode leaves 0.26 V on the sources at ss_cold
-xmbnc_p vbnc vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA from vbp
-xmbnc_n vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode leaves 0.21 V on the sinks at ss_cold
+* The NMOS mirrors share the pin diode's 2/5 um fingers, the top PMOS their 2.5/12.5 um
+* fingers and the sinks their 6/12.5 um fingers, so that each ratio is a count of fingers.
+xmb_in ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 10 uA pin diode, also the cmc refresh level
+xmbp_n vbp ibias vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 5 uA into the vbp diode
+xmbp_p vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=2.5 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 $ a tenth of a top at 5 uA
+xmbn_p vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=12.5 l=2.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 2.5 uA into the vbn diode
+xmbn_n vbnx vbn vssa vssa sky130_fd_pr__nfet_01v8 w=12.5 l=6 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ a tenth of a sink at 2.5 uA
+xmbnx vbn vbnc vbnx vssa sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ holds the vbn diode at the sinks' drain voltage, 2.8% of sink current otherwise
+xmbpc_n vbpc ibias vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 uA
+xmbpc_p vbpc vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=4 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ weak diode leaves 0.23 V on the tops at ss_cold
+xmbnc_p vbnc vbp vdda vdda sky130_fd_pr__pfet_01v8 w=12.5 l=2.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 2.5 uA from vbp
+xmbnc_n vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.62 l=3 nf=1 ad=0.18 as=0.18 pd=1.82 ps=1.82 $ weak diode leaves 0.15 V on the sinks at ss_cold
 
 * folded cascode
-xmtail tail ibias vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 20 uA, twice the pin diode
-xmin_p fold_p vx_p tail vssa sky130_fd_pr__nfet_01v8 w=100 l=1 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ 100 um2 per device for 1/f
-xmin_n fold_n vx_n tail vssa sky130_fd_pr__nfet_01v8 w=100 l=1 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ 100 um2 per device for 1/f
-xmtop_p fold_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 20 uA, pair current plus 10 uA
-xmtop_n fold_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 20 uA, pair current plus 10 uA
-xmpc_p oa_p vbpc fold_p vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 uA, short for a high fold pole
-xmpc_n oa_n vbpc fold_n vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 uA, short for a high fold pole
-xmnc_p oa_p vbnc sink_p vssa sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 10 uA cascode
-xmnc_n oa_n vbnc sink_n vssa sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 10 uA cascode
-xmsink_p sink_p cmc vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of the pin diode, 10 uA at cmc = ibias
-xmsink_n sink_n cmc vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of the pin diode, 10 uA at cmc = ibias
+* Half the tail sits on cmc, so the CMFB has the gm of a 25 uA device and adds no
+* differential noise. The sinks and tops are long for 1/f noise and sit on fixed bias.
+xmtail tail ibias vssa vssa sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 25 uA fixed half of the tail
+xmtcm tail cmc vssa vssa sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 25 uA at cmc = ibias, the CMFB half of the tail
+xmin_p fold_p vx_p tail vssa sky130_fd_pr__nfet_01v8 w=250 l=2 nf=20 ad=36.25 as=39.875 pd=255.8 ps=281.38 $ 500 um2 for 1/f, weak inversion at 25 uA
+xmin_n fold_n vx_n tail vssa sky130_fd_pr__nfet_01v8 w=250 l=2 nf=20 ad=36.25 as=39.875 pd=255.8 ps=281.38 $ 500 um2 for 1/f, weak inversion at 25 uA
+xmtop_p fold_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=250 l=2.5 nf=20 ad=36.25 as=39.875 pd=255.8 ps=281.38 $ 50 uA, pair current plus 25 uA; long for 1/f
+xmtop_n fold_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=250 l=2.5 nf=20 ad=36.25 as=39.875 pd=255.8 ps=281.38 $ 50 uA, pair current plus 25 uA; long for 1/f
+xmpc_p oa_p vbpc fold_p vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74 $ 25 uA, short for a high fold pole
+xmpc_n oa_n vbpc fold_n vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74 $ 25 uA, short for a high fold pole
+xmnc_p oa_p vbnc sink_p vssa sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 $ 25 uA cascode
+xmnc_n oa_n vbnc sink_n vssa sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 $ 25 uA cascode
+xmsink_p sink_p vbn vssa vssa sky130_fd_pr__nfet_01v8 w=125 l=6 nf=10 ad=18.125 as=21.75 pd=127.9 ps=153.48 $ 25 uA, 12.5 um fingers for latch-up distance; 1/f current noise falls as 1/L^2
+xmsink_n sink_n vbn vssa vssa sky130_fd_pr__nfet_01v8 w=125 l=6 nf=10 ad=18.125 as=21.75 pd=127.9 ps=153.48 $ 25 uA, 12.5 um fingers for latch-up distance; 1/f current noise falls as 1/L^2
 
 * switched-capacitor common-mode feedback
+* The cmc-side switches pass about 0.7 V, where an NMOS alone is fast enough, and are
+* kept small, because their charge injection on Cr sets the output common mode. The
+* 8/16 um transmission gates put 20 to 36 mV on it in reset at ff_hot.
 xccp outp cmc sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ 50 fF
 xccn outn cmc sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ 50 fF
 xcrp crp_o crp_c sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ 50 fF
 xcrn crn_o crn_c sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ 50 fF
 xsrpo_n crp_o ph1 vcm vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 ns into 50 fF at 0.9 V, ss_cold
 xsrpo_p crp_o ph1b vcm vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 10 ns into 50 fF at 0.9 V, ss_cold
-xsrpc_n crp_c ph1 ibias vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as the vcm side
-xsrpc_p crp_c ph1b ibias vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as the vcm side
+xsrpc_n crp_c ph1 ibias vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.2 ns into 50 fF at 0.7 V, ss_cold
 xsspo_n crp_o ph2 outp vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as the vcm side
 xsspo_p crp_o ph2b outp vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as the vcm side
-xsspc_n crp_c ph2 cmc vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as the vcm side
-xsspc_p crp_c ph2b cmc vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as the vcm side
+xsspc_n crp_c ph2 cmc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the refresh side
 xsrno_n crn_o ph1 vcm vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as the p side
 xsrno_p crn_o ph1b vcm vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as the p side
-xsrnc_n crn_c ph1 ibias vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as the p side
-xsrnc_p crn_c ph1b ibias vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as the p side
+xsrnc_n crn_c ph1 ibias vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the refresh side
 xssno_n crn_o ph2 outn vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as the p side
 xssno_p crn_o ph2b outn vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as the p side
-xssnc_n crn_c ph2 cmc vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as the p side
-xssnc_p crn_c ph2b cmc vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as the p side
+xssnc_n crn_c ph2 cmc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the refresh side
 
 * DAC gating
 * The DAC is held off in reset, because the clocks keep running and each reset ph2

@@ -178,16 +178,51 @@ def interleave(source, units, order):
     return segment
 
 
-# OTA matched groups
-pair_in = ("mos", 1.0, 5.0, [interleave("tail", {"a": ("vx_p", "fold_p"), "b": ("vx_n", "fold_n")}, "abba" * 5)], "pair", True)
-pair_top = ("mos", 1.0, 10.0, [interleave("vdda", {"a": ("vbp", "fold_p"), "b": ("vbp", "fold_n")}, "abba")], "tops")
-pair_sink = ("mos", 1.0, 5.0, [["sink_p", "cmc", "vssa", "cmc", "sink_n", "cmc", "vssa", "cmc", "sink_p"]], "sinks")
-pair_nc = ("mos", 0.5, 5.0, [["oa_p", "vbnc", "sink_p"], ["sink_n", "vbnc", "oa_n", "vbnc", "sink_n"],
-                             ["sink_p", "vbnc", "oa_p"]], "ncasc")
-pair_pc = ("mos", 0.5, 10.0, [["oa_p", "vbpc", "fold_p"], ["fold_n", "vbpc", "oa_n", "vbpc", "fold_n"],
-                              ["fold_p", "vbpc", "oa_p"]], "pcasc")
+# OTA matched groups, sized from the schematic
+def finger(name):
+    """Length and finger width of a device of the schematic."""
+    params = devices[name][2]
+    return params["l"], params["w"] / params["nf"]
+
+
+def twins(name_a, name_b):
+    """Length, finger width and two-finger units of a matched pair of devices."""
+    if finger(name_a) != finger(name_b) or devices[name_a][2]["nf"] != devices[name_b][2]["nf"]:
+        sys.exit(f"layout: {name_a} and {name_b} are not drawn alike")
+    length, width = finger(name_a)
+    return length, width, int(devices[name_a][2]["nf"]) // 2
+
+
+def centroid(units):
+    """ABBA order of two devices with the given units each; an odd count ends AB."""
+    return "abba" * (units // 2) + "ab" * (units % 2)
+
+
+def cascodes(name, bias, drains, sources):
+    """Cascode pair in mirrored diffusions, each device a two-finger unit per diffusion."""
+    length, width, units = twins(name + "_p", name + "_n")
+    (drain_p, drain_n), (source_p, source_n) = drains, sources
+    unit_p, unit_n = [source_p, bias, drain_p, bias, source_p], [source_n, bias, drain_n, bias, source_n]
+    if units == 1:
+        segments = [[drain_p, bias, source_p], [source_n, bias, drain_n, bias, source_n], [source_p, bias, drain_p]]
+    else:
+        segments = [unit_p if letter == "a" else unit_n for letter in centroid(units)]
+    return ("mos", length, width, segments, name)
+
+
+length, width, units = twins("xmin_p", "xmin_n")
+pair_in = ("mos", length, width, [interleave("tail", {"a": ("vx_p", "fold_p"), "b": ("vx_n", "fold_n")}, centroid(units))], "pair", True)
+length, width, units = twins("xmtail", "xmtcm")
+tails = ("mos", length, width, [interleave("vssa", {"a": ("ibias", "tail"), "b": ("cmc", "tail")}, centroid(units))], "tails", True)
+length, width, units = twins("xmtop_p", "xmtop_n")
+pair_top = ("mos", length, width, [interleave("vdda", {"a": ("vbp", "fold_p"), "b": ("vbp", "fold_n")}, centroid(units))], "tops")
+length, width, units = twins("xmsink_p", "xmsink_n")
+pair_sink = ("mos", length, width, [interleave("vssa", {"a": ("vbn", "sink_p"), "b": ("vbn", "sink_n")}, centroid(units))], "sinks")
+pair_nc = cascodes("xmnc", "vbnc", ("oa_p", "oa_n"), ("sink_p", "sink_n"))
+pair_pc = cascodes("xmpc", "vbpc", ("oa_p", "oa_n"), ("fold_p", "fold_n"))
 
 CMFB = ["xsrpo", "xsrpc", "xsspo", "xsspc", "xsrno", "xsrnc", "xssno", "xssnc"]
+CMFB_GATES = ["xsrpo", "xsspo", "xsrno", "xssno"]
 TAP_N, TAP_P = ("tap", "vssa"), ("tap", "vdda")
 GATING_N = ["xgdn_a", "xgdn_b", "xgdn_c", "xgbn_a", "xgbn_b", "xgbn_c", "xgin_d", "xgin_b", "xgrn"]
 GATING_P = ["xgdp_a", "xgdp_b", "xgdp_c", "xgbp_a", "xgbp_b", "xgbp_c", "xgip_d", "xgip_b", "xgrp"]
@@ -208,11 +243,11 @@ def bootstrap(side):
 
 # rows, bottom to top, each a list of groups: n (substrate), p (n-well of a net) or c (MIM)
 ROWS = [
-    [("n", None, [TAP_N, single("xmtail"), pair_in, TAP_N])],
-    [("p", "vdda", [TAP_P, single("xmbp_p"), single("xmbnc_p"), single("xmbpc_p"), pair_top, pair_pc, TAP_P])],
-    [("n", None, [TAP_N, single("xmb_in"), single("xmbp_n"), single("xmbpc_n"), single("xmbnc_n"), pair_sink, pair_nc, TAP_N])],
+    [("n", None, [TAP_N, single("xmb_in"), tails, pair_in, TAP_N])],
+    [("p", "vdda", [TAP_P, single("xmbp_p"), single("xmbn_p"), single("xmbnc_p"), single("xmbpc_p"), pair_top, pair_pc, TAP_P])],
+    [("n", None, [TAP_N, single("xmbp_n"), single("xmbpc_n"), single("xmbnc_n"), single("xmbn_n"), single("xmbnx"), pair_sink, pair_nc, TAP_N])],
     [("n", None, [TAP_N] + devices_of(name + "_n" for name in CMFB) + [TAP_N]),
-     ("p", "vdda", [TAP_P] + devices_of(name + "_p" for name in CMFB) + [TAP_P]),
+     ("p", "vdda", [TAP_P] + devices_of(name + "_p" for name in CMFB_GATES) + [TAP_P]),
      ("c", None, [("cap", name) for name in ("xccp", "xccn", "xcrp", "xcrn")])],
     [("n", None, [TAP_N] + devices_of(GATING_N) + devices_of(["xsrefn_p", "xsrefn_n"]) + [TAP_N]),
      ("p", "vdda", [TAP_P] + devices_of(GATING_P + ["xsrefp_p", "xsrefp_n"]) + [TAP_P])],
@@ -241,6 +276,8 @@ def flat(row):
 
 
 # tracks: one per net of each row, in order of first use
+SENSITIVE = ["cmc", "crp_c", "crn_c"]
+QUIET = ["vssa", "ibias", "vcm", "vdda"]
 channels = []
 for row in ROWS:
     nets = []
@@ -248,7 +285,12 @@ for row in ROWS:
         for net in element_nets(element):
             if net not in nets:
                 nets.append(net)
-    channels.append(nets)
+    # The CMFB's own nodes set the output common mode through every fF they couple
+    # to clocks or outputs, so their tracks come first, each between two quiet nets.
+    sensitive = [net for net in SENSITIVE if net in nets]
+    quiet = [net for net in QUIET if net in nets]
+    head = [net for pair in zip(quiet, sensitive) for net in pair] + quiet[len(sensitive):len(sensitive) + 1]
+    channels.append(head + [net for net in nets if net not in head])
 use = {}
 for index, nets in enumerate(channels):
     for net in nets:
@@ -258,6 +300,8 @@ for net in [net for pair in ARRAY_NETS.values() for net in pair] + ["vssa"]:
 spined = [net for net in use if net not in CAP_SPINES and (net in PORTS or len(use[net]) > 1)]
 spined += [net for net in PORTS if net not in use and net not in spined]
 spined += CAP_SPINES
+spined.remove("cmc")
+spined.insert(0, "cmc")
 
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block runs at this corner, then the model's SNDR and ripple tone."""
+"""Model bench: block runs at this corner, then the model's SNDR and tones."""
 
 import pathlib
 import sys
@@ -43,6 +43,7 @@ def main():
 
     print(f"sndr_db = {sine.sndr_db:.3f}")
     print(f"signal_dbfs = {sine.signal_dbfs:.3f}")
+    print(f"sine_tone_dbfs = {sine.tone_dbfs:.3f}")
     print(f"ripple_tone_dbfs = {ripple.tone_dbfs:.3f}")
     return 0
 
