@@ -6,7 +6,7 @@ CONFIG := signoff/hackle.toml
 RTL := rtl/hackle_seq.sv rtl/hackle_seq_cosim.sv
 
 .PHONY: all rtl convert test pytest signoff pending crossings mismatch clean
-.PHONY: layout merged plots lock-case logic flow model bounce-margin
+.PHONY: layout merged plots lock-case logic flow model bounce-margin step-check
 
 all: convert
 
@@ -101,6 +101,16 @@ mismatch: layout
 # quantizer bounce margin with and without the trigger's positive feedback
 bounce-margin:
 	$(PYTHON) crossings/bounce_margin.py
+
+# int1's ph2 steps on transistors against the model's trajectory, each corner
+step-check: rtl merged
+	@echo "| corner | step | size (mV) | transistors, last 55 ns (mV) | model, last 55 ns (mV) | model short at the end (mV) | difference (mV) |"
+	@echo "|---|---|---|---|---|---|---|"
+	@for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) int_step --corner $$corner > /dev/null || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner > /dev/null || exit 1; \
+	  $(PYTHON) model/step_check.py $$corner || exit 1; \
+	done
 
 # lock window against the ph1 switch edges at ff, -40 C, 1.98 V, high R, and tt
 lock-case: rtl layout
