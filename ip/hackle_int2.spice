@@ -2,26 +2,29 @@
 .subckt hackle_int2 vdda vssa inp inn refp refn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb d db rst oa_p oa_n outp outn vx_p vx_n cmc ibias
 
 * bias
-xmb_in ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=1 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ 5 uA pin diode of 1 um fingers, also the cmc refresh level
-xmbp_n vbp ibias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 2 uA into the vbp diode
-xmbp_p vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of a current source at 2 uA
-xmbpc_n vbpc ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA
+* The sinks carry the top current less the pair current, so a mirror error reaches
+* them doubled and the CMFB must move cmc to absorb it. The mirrors are 2 um long
+* and the vbp branch runs at 4 uA to hold the output common mode near VCM.
+xmb_in ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 5 uA pin diode of 2/2 fingers, also the cmc refresh level
+xmbp_n vbp ibias vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 uA into the vbp diode
+xmbp_p vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ half a current source at 4 uA
+xmbpc_n vbpc ibias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
 xmbpc_p vbpc vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the int1 diode at half the current
-xmbnc_p vbnc vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA from vbp
+xmbnc_p vbnc vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA from vbp, a cascode bias that needs no matched finger
 xmbnc_n vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the int1 diode at half the current
 
 * folded cascode
-xmtail tail ibias vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ 8 uA
+xmtail tail ibias vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 8 uA
 xmin_p fold_p vx_p tail vssa sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 4 uA in weak inversion, small for the fold pole
 xmin_n fold_n vx_n tail vssa sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 4 uA in weak inversion, small for the fold pole
-xmtop_p fold_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 8 uA, pair current plus 4 uA
-xmtop_n fold_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 8 uA, pair current plus 4 uA
+xmtop_p fold_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 8 uA, pair current plus 4 uA
+xmtop_n fold_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 8 uA, pair current plus 4 uA
 xmpc_p oa_p vbpc fold_p vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4 uA, short for a high fold pole
 xmpc_n oa_n vbpc fold_n vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4 uA, short for a high fold pole
 xmnc_p oa_p vbnc sink_p vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA cascode
 xmnc_n oa_n vbnc sink_n vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA cascode
-xmsink_p sink_p cmc vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ pin diode fingers, 4 uA at cmc = ibias
-xmsink_n sink_n cmc vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ pin diode fingers, 4 uA at cmc = ibias
+xmsink_p sink_p cmc vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ pin diode fingers, 4 uA at cmc = ibias
+xmsink_n sink_n cmc vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ pin diode fingers, 4 uA at cmc = ibias
 
 * switched-capacitor common-mode feedback
 xccp outp cmc sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ 50 fF
