@@ -1,12 +1,11 @@
-int1 and int2 offsets in reset and their shift under a VDDA step, for the model
+int1 and int2 offsets in reset, for the model
 
 .param tclk=390.625n
 .param thalf=195.3125n
 
 * supplies and references
-* VDDA steps by 50 mV after 16 clocks
-vdd1 vdda1 0 pwl(0 {vdd} {16.5*tclk} {vdd} {16.5*tclk+1n} {vdd+0.05})
-vdd2 vdda2 0 pwl(0 {vdd} {16.5*tclk} {vdd} {16.5*tclk+1n} {vdd+0.05})
+vdd1 vdda1 0 {vdd}
+vdd2 vdda2 0 {vdd}
 vrefp refp_s 0 1.3
 rrefp refp_s refp 100
 vrefn refn_s 0 0.5
@@ -60,7 +59,7 @@ cw_qn o2n 0 30f $ estimated preamplifier input
 
 .control
 save o1p o1n o2p o2n
-tran 0.5n 9.38u
+tran 0.5n 6.3u
 
 * Read 5 ns before the end of a reset ph2, which is ahead of the ph2e and ph2
 * falling edges, because the switch edges move the outputs by more than the offset.
@@ -68,15 +67,9 @@ let v1 = v(o1p) - v(o1n)
 let v2 = v(o2p) - v(o2n)
 meas tran a1 find v1 at=6.2450e-6
 meas tran a2 find v2 at=6.2450e-6
-meas tran b1 find v1 at=9.3700e-6
-meas tran b2 find v2 at=9.3700e-6
 let offset1_mv = 1000*a1
 let offset2_mv = 1000*a2
-let coupling1_mv_v = 1000*(b1 - a1)/0.05
-let coupling2_mv_v = 1000*(b2 - a2)/0.05
 echo "offset1_mv = $&offset1_mv"
 echo "offset2_mv = $&offset2_mv"
-echo "coupling1_mv_v = $&coupling1_mv_v"
-echo "coupling2_mv_v = $&coupling2_mv_v"
 .endc
 .end

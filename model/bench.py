@@ -26,6 +26,7 @@ def main():
         parameters.update(blocks.settling(env, folder)[0])
         parameters.update(blocks.quantizer(env, folder, quantizer_mismatch)[0])
         parameters.update(blocks.offsets(env, folder, integrator_mismatch)[0])
+        parameters.update(blocks.coupling(env, folder, integrator_mismatch)[0])
         noise, noise_parts = blocks.noise(env, folder)
         parameters.update(noise)
         parameters["seed"] = 1

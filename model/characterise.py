@@ -23,6 +23,7 @@ CI1 = 5.0
 # draws of Magic's per-finger netlist; seed 13 is the first of seeds 1 to 24 whose
 # offsets there at tt are at least those that seed 2 gave on Magic's netlist
 # (int1 +2.40 mV, int2 -4.95 mV) with the same signs: +2.59 and -10.3 mV.
+# model_coupling.sp places int1 as model_offset.sp does, so it draws the same int1.
 QUANTIZER_SEED = 2
 INTEGRATOR_SEED = 13
 
@@ -181,9 +182,16 @@ def quantizer(env, folder, header=None):
 
 def offsets(env, folder, header):
     deck = assemble("benches/model_offset.sp", header, env["netlist"], folder, "model_offset")
-    figures = run(deck, folder, ("offset1_mv", "offset2_mv", "coupling1_mv_v"))
-    return {"offset1_mv": figures["offset1_mv"], "offset2_mv": figures["offset2_mv"],
-            "coupling_fs_v": figures["coupling1_mv_v"] * 1e-3 / FULL_SCALE_V}, figures
+    figures = run(deck, folder, ("offset1_mv", "offset2_mv"))
+    return {"offset1_mv": figures["offset1_mv"], "offset2_mv": figures["offset2_mv"]}, figures
+
+
+def coupling(env, folder, header):
+    """VDDA coupling into int1's input, from int1's drift a clock while it integrates."""
+    deck = assemble("benches/model_coupling.sp", header, env["netlist"], folder, "model_coupling")
+    figures = run(deck, folder, ("drift1_mv_v", "jump1_mv_v"))
+    a1 = CS1 / CI1
+    return {"coupling_fs_v": figures["drift1_mv_v"] * 1e-3 / (a1 * FULL_SCALE_V)}, figures
 
 
 def noise(env, folder):
