@@ -20,8 +20,9 @@ USUAL_SEEDS = [1, 2, 3, 4]
 
 # Findings are written by hand after reading the tables below them.
 FINDINGS = """\
-Every binding row holds at all 13 crossing corners, and the whole macro converts +0.25 of full scale within
-0.002 of full scale at each of them, so no block was changed for the crossings. These figures come closest
+The two runs read ip/hackle_int1.spice with two wordings of one size comment (xmbnx), and with the same
+devices. Every binding row holds at all 13 crossing corners, and the whole macro converts +0.25 of full scale
+within 0.0014 of full scale at each of them, so no block was changed for the crossings. These figures come closest
 to a bound or behave differently from the sign-off corners.
 
 | corner | bench | figure | value | bound |
@@ -30,24 +31,24 @@ to a bound or behave differently from the sign-off corners.
 | ff_cold_high_highrc | bounce | lock window, rising decision | 135.1 ns | 25 to 150 ns |
 | ff_cold_high | clkgen | gap21_ns | 2.78 ns | at least 2.5 ns |
 | ff_cold_high | clkgen | early lead of ph1e and ph2e | 0.90 ns | none (the clock notes aim at 1 to 2 ns) |
-| ff_cold_high_highrc | int_step | int1_fs_settle_mv | 223 mV | none |
-| ss_cold_high | int_step | int1_step1_d0_mv | 169 mV of 200 mV | none |
+| ss_cold_high | int_step | int1_step1_d0_mv | 184 mV of 200 mV | none |
+| tt_lowrc | convert | power_mw | 0.421 mW | none at this corner (0.55 mW at tt) |
 
 The lock window scales with VDDA over the bias current, so it is shortest at low supply with the bias at its
 highest (13.8 uA into int1 at ff_hot_low) and longest at 1.98 V with high resistors (6.4 uA at
 ff_cold_high_highrc, where the design review estimated 137 ns).
 
-int1 settles its largest step late where its bias is low. At ff_cold_high_highrc the 320 mV step of
-int_step is still 223 mV short 55 ns before ph2 ends, and it ends 14 mV below the other corners. When ph2
-connects Cs1, the int1 outputs first follow the virtual grounds about 0.85 V the wrong way, because only
-the CMFB capacitors load them in ph2, and OTA1 then slews back at about 8 mV/ns on 6.4 uA of bias. On the
-schematic the same case was 157 mV short, and two scratch runs there ruled out the former wire loads and
-the top-plate switch as causes. The loop tolerates it at this corner (convert errs by 0.001 of full scale),
-but a slewing integrator is nonlinear, and int1 was not changed.
+int1 now settles its largest step at every crossing. At ff_cold_high_highrc, where int1 gets the least bias,
+the 320 mV step of int_step moves by 0.013 mV over the last 55 ns of ph2, against 223 mV before OTA1 was
+redesigned with 2.5 times its fold current. The model bench run once at that crossing gives 83.9 dB and a
+largest in-band tone of -100.9 dBFS for the -6 dBFS sine.
 
-The first step after reset is slow at ss_cold_high (169 mV of 200 mV). This is the start-up of the PMOS
-top-plate switches at a 0.9 V virtual ground that the design notes describe for ss_cold. The discarded
-clocks cover it, and convert errs by 0.0014 there.
+The first step after reset is slow at ss_cold_high (184 mV of 200 mV, still moving by 5 mV at the end of
+ph2). This is the start-up of the PMOS top-plate switches at a 0.9 V virtual ground that the design notes
+describe for ss_cold. The discarded clocks cover it, and convert errs by 0.00096 there.
+
+The constant-gm bias draws more with low resistors, so convert's power reaches 0.421 mW at tt_lowrc and
+0.398 mW at ff_hot_low, against 0.324 mW at tt. The specification sets active power at typical only.
 
 convert can flip the quantizer on a long time step. In an earlier crossing run, on the schematic of acab578,
 tt_cold gave error_fs 0.0072 and v1_peak_fs 1.0. At 31.50 us the trapezoidal solution took a 3.8 ns step
@@ -57,20 +58,17 @@ done. Scratch reruns of that deck with `.option method=gear`, or with a 0.5 ns s
 change of d at the ph1 edge, and the whole conversion with gear gave error_fs 0, in 7.5 min against 4.8 min
 for the deck as it stands. The run recorded here does not show the flip at any corner.
 
-With mismatch at tt, the output common mode at the end of reset misses the project's 20 mV operating-point
-bound at one seed of 30 for int1 (20.7 mV, mean 8.0 mV, sigma 7.4 mV) and at four for int2 (up to
-28.2 mV, mean 6.4 mV, sigma 12.4 mV). The int2 sinks carry the difference of the top PMOS current (8 uA)
-and the pair current (4 uA), so errors of the vbp mirror (xmbp_n at 2/1 and xmbp_p at 4/1 into xmtop)
-and of the tail mirror reach the sinks at about twice their relative size. In a scratch run on the
-schematic (seed 11) the top sources ran 11% high and the tail 10% low, so the sinks had to carry 30% more,
-cmc sat 29 mV above the ibias refresh level, and the SC-CMFB followed it with the outputs 38.7 mV above
-VCM. No row of the specification is on this figure. A mend needs larger bias mirrors and new loop and step
-runs, so it was left open.
+With mismatch at tt, the output common mode at the end of reset stays within the project's 20 mV bound at
+every one of the 30 seeds for both integrators: int1 from -6.6 to +8.1 mV (mean -1.5 mV, sigma 2.8 mV) and
+int2 from -4.7 to +8.5 mV (mean 1.7 mV, sigma 3.1 mV). Before the redesign int1 reached 20.7 mV (sigma
+7.4 mV) and int2 28.2 mV (sigma 12.4 mV), because the int2 sinks carry the difference of the top PMOS
+current and the pair current, so errors of its small vbp mirrors reached them doubled. Those mirrors are
+now twice as long at the same W/L, and in the new int1 the CMFB acts on half the tail, a 25 uA device.
 
 The other spreads are small against their budgets. The OTA1 offset adds to the input one to one, and its
-sigma of 2.2 mV is 0.0028 of full scale against the 0.02 of dc_transfer. The quantizer threshold sits at
--3.2 mV with a sigma of 2.2 mV, inside the 30 mV that the loop suppresses, and the lock window stays between
-56.9 and 73.3 ns.
+sigma of 0.56 mV, with the input pair at 500 um2 a device, is 0.0007 of full scale against the 0.02 of
+dc_transfer. The quantizer threshold sits at -3.2 mV with a sigma of 2.2 mV, inside the 30 mV that the loop
+suppresses, and the lock window stays between 56.9 and 73.3 ns.
 """
 
 MISMATCH_NOTES = """\

@@ -9,7 +9,7 @@ xmbp_n vbp ibias vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 
 xmbp_p vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=2.5 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 $ a tenth of a top at 5 uA
 xmbn_p vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=12.5 l=2.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 2.5 uA into the vbn diode
 xmbn_n vbnx vbn vssa vssa sky130_fd_pr__nfet_01v8 w=12.5 l=6 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ a tenth of a sink at 2.5 uA
-xmbnx vbn vbnc vbnx vssa sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ holds the vbn diode at the sinks' drain voltage, 2.8% of sink current otherwise
+xmbnx vbn vbnc vbnx vssa sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ holds the vbn diode at the sinks' drain voltage; without it the sinks ran 2.8% low
 xmbpc_n vbpc ibias vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 uA
 xmbpc_p vbpc vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=4 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ weak diode leaves 0.23 V on the tops at ss_cold
 xmbnc_p vbnc vbp vdda vdda sky130_fd_pr__pfet_01v8 w=12.5 l=2.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 2.5 uA from vbp
