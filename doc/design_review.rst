@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it
 and saw only the requirements and the plan. Each finding below came with a
 case worked by hand or in a short script from the kit's model parameters. A
 second review of the plan added case S1, and a review of the layout and model
-plans, made once the modulator worked at three corners, added L1 to L5. The
+plans, made once the modulator worked at three corners, added L1 to L5, and a
+review of the plans for margin and for the next drawings added M1 to M5. The
 last column names the run that now covers each case, or says plainly that the
 part is not built yet.
 
@@ -193,6 +194,58 @@ part is not built yet.
        fails when it is missing or the count differs.
      - tests/test_sndr.py (truncated, garbled, header missing and too
        short, each through the command line).
+   * - M1
+     - The model's white noise a clock (sampled kT/C and the virtual ground
+       at the end of ph2) is 130 to 175 uV, 12 to 15.5 uV in band, so even a
+       noiseless OTA1 leaves 83 to 84 dB, and OTA1 at the planned 12 uV in
+       band gives 80.9 to 82.3 dB at tt over six seeds.
+     - serious
+     - OTA1 at most 10 uV in band, with the pair's area grown together with
+       the sinks and tops, and a model SNDR of at least 81 dB at every
+       corner. Cs1 and Ci1 stay as they are.
+     - The model bench (noise_flicker_uv, sndr_db) and the project row
+       model_sndr (80 dB, every corner). OTA1's in-band noise went from 24
+       to 27 uV to 7.5 to 8.7 uV (doc/notes.md, Integrators).
+   * - M2
+     - The sinks' gates sit on cmc. Sinks five times longer at the same W/L
+       carry 25 times the gate capacitance, and 70 to 80% of the start-up
+       error would be left after the 16 reset clocks.
+     - serious
+     - The long sinks sit on a fixed bias line (vbn). The CMFB device is half
+       of the tail (50/2, 100 um2 of gate on cmc against the 20 um2 of the
+       former sinks), whose noise is common mode. The CMFB still removes
+       about half of the error a clock, because the loop holds cmc and the
+       refresh divides Cr against Cc. The output common mode at reset
+       release is reported at ss_cold.
+     - int_step (int1_cm_release_d1_mv) with the int1 layout extracted, and
+       a per-clock record of the common mode in reset at ss_cold in
+       doc/notes.md.
+   * - M3
+     - Two clean-clone CI runs fit a wall time of about CPU/8 plus 8
+       minutes, so 30 minutes needs about 175 CPU-minutes, and drawing int2
+       and the quantizer adds about 36% to every conversion.
+     - serious
+     - The margin step keeps CI within 30 minutes and 175 CPU-minutes, with
+       no row, sample, corner, input or fault dropped.
+     - CI duration and CPU-minutes in doc/notes.md (Run times).
+   * - M4
+     - Copying the drawn cells' locked files one step early leaves
+       int2_pm_dm, bounce_trigger and bounce_preamp neither run nor pending.
+     - minor
+     - The locked files for the drawn int2 and quantizer come with the step
+       that draws them, together with their configurations.
+     - Concerns cells not drawn yet. Only hackle.limits.toml and
+       hackle_int1.limits.toml are copied into signoff/.
+   * - M5
+     - A circuit fault patched into a drawing alone fails LVS in the fault
+       copy instead of its row, and a bench that probes an unlabelled net of
+       a drawn cell crashes under a layout fault.
+     - minor
+     - Each circuit fault patches the schematic that the drawing reads, with
+       build = "make layout", and inner nets that benches probe are labelled
+       in the drawn cell.
+     - Concerns cells not drawn yet. dh_even_chain and dh_delay_cap still
+       patch the quantizer's schematic, which is not drawn.
 
 Cases from verification
 -----------------------

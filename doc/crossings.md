@@ -14,13 +14,14 @@ schematic with estimated wire loads, by signoff with one ngspice thread a run.
 
 | run | command | finished | netlists | verdict | simulation time |
 |---|---|---|---|---|---|
-| crossings/hackle_crossings.toml | `signoff run crossings/hackle_crossings.toml` | 2026-12-25 13:12 | hackle_int1 extracted, the rest schematic, of 6d46333 | PASS | 44 min |
-| crossings/hackle_mismatch.toml | `signoff run crossings/hackle_mismatch.toml` | 2026-12-25 12:51 | hackle_int1 extracted, the rest schematic, of 6d46333 | FAIL | 23 min |
+| crossings/hackle_crossings.toml | `signoff run crossings/hackle_crossings.toml` | 2026-12-26 04:05 | hackle_int1 extracted, the rest schematic, of 99d244e | PASS | 22 min |
+| crossings/hackle_mismatch.toml | `signoff run crossings/hackle_mismatch.toml` | 2026-12-26 02:58 | hackle_int1 extracted, the rest schematic, of 99d244e, apart from ip/hackle_int1.spice, which the run read in another version | PASS | 21 min |
 
 ## Findings
 
-Every binding row holds at all 13 crossing corners, and the whole macro converts +0.25 of full scale within
-0.002 of full scale at each of them, so no block was changed for the crossings. These figures come closest
+The two runs read ip/hackle_int1.spice with two wordings of one size comment (xmbnx), and with the same
+devices. Every binding row holds at all 13 crossing corners, and the whole macro converts +0.25 of full scale
+within 0.0014 of full scale at each of them, so no block was changed for the crossings. These figures come closest
 to a bound or behave differently from the sign-off corners.
 
 | corner | bench | figure | value | bound |
@@ -29,24 +30,24 @@ to a bound or behave differently from the sign-off corners.
 | ff_cold_high_highrc | bounce | lock window, rising decision | 135.1 ns | 25 to 150 ns |
 | ff_cold_high | clkgen | gap21_ns | 2.78 ns | at least 2.5 ns |
 | ff_cold_high | clkgen | early lead of ph1e and ph2e | 0.90 ns | none (the clock notes aim at 1 to 2 ns) |
-| ff_cold_high_highrc | int_step | int1_fs_settle_mv | 223 mV | none |
-| ss_cold_high | int_step | int1_step1_d0_mv | 169 mV of 200 mV | none |
+| ss_cold_high | int_step | int1_step1_d0_mv | 184 mV of 200 mV | none |
+| tt_lowrc | convert | power_mw | 0.421 mW | none at this corner (0.55 mW at tt) |
 
 The lock window scales with VDDA over the bias current, so it is shortest at low supply with the bias at its
 highest (13.8 uA into int1 at ff_hot_low) and longest at 1.98 V with high resistors (6.4 uA at
 ff_cold_high_highrc, where the design review estimated 137 ns).
 
-int1 settles its largest step late where its bias is low. At ff_cold_high_highrc the 320 mV step of
-int_step is still 223 mV short 55 ns before ph2 ends, and it ends 14 mV below the other corners. When ph2
-connects Cs1, the int1 outputs first follow the virtual grounds about 0.85 V the wrong way, because only
-the CMFB capacitors load them in ph2, and OTA1 then slews back at about 8 mV/ns on 6.4 uA of bias. On the
-schematic the same case was 157 mV short, and two scratch runs there ruled out the former wire loads and
-the top-plate switch as causes. The loop tolerates it at this corner (convert errs by 0.001 of full scale),
-but a slewing integrator is nonlinear, and int1 was not changed.
+int1 now settles its largest step at every crossing. At ff_cold_high_highrc, where int1 gets the least bias,
+the 320 mV step of int_step moves by 0.013 mV over the last 55 ns of ph2, against 223 mV before OTA1 was
+redesigned with 2.5 times its fold current. The model bench run once at that crossing gives 83.9 dB and a
+largest in-band tone of -100.9 dBFS for the -6 dBFS sine.
 
-The first step after reset is slow at ss_cold_high (169 mV of 200 mV). This is the start-up of the PMOS
-top-plate switches at a 0.9 V virtual ground that the design notes describe for ss_cold. The discarded
-clocks cover it, and convert errs by 0.0014 there.
+The first step after reset is slow at ss_cold_high (184 mV of 200 mV, still moving by 5 mV at the end of
+ph2). This is the start-up of the PMOS top-plate switches at a 0.9 V virtual ground that the design notes
+describe for ss_cold. The discarded clocks cover it, and convert errs by 0.00096 there.
+
+The constant-gm bias draws more with low resistors, so convert's power reaches 0.421 mW at tt_lowrc and
+0.398 mW at ff_hot_low, against 0.324 mW at tt. The specification sets active power at typical only.
 
 convert can flip the quantizer on a long time step. In an earlier crossing run, on the schematic of acab578,
 tt_cold gave error_fs 0.0072 and v1_peak_fs 1.0. At 31.50 us the trapezoidal solution took a 3.8 ns step
@@ -56,20 +57,17 @@ done. Scratch reruns of that deck with `.option method=gear`, or with a 0.5 ns s
 change of d at the ph1 edge, and the whole conversion with gear gave error_fs 0, in 7.5 min against 4.8 min
 for the deck as it stands. The run recorded here does not show the flip at any corner.
 
-With mismatch at tt, the output common mode at the end of reset misses the project's 20 mV operating-point
-bound at one seed of 30 for int1 (20.7 mV, mean 8.0 mV, sigma 7.4 mV) and at four for int2 (up to
-28.2 mV, mean 6.4 mV, sigma 12.4 mV). The int2 sinks carry the difference of the top PMOS current (8 uA)
-and the pair current (4 uA), so errors of the vbp mirror (xmbp_n at 2/1 and xmbp_p at 4/1 into xmtop)
-and of the tail mirror reach the sinks at about twice their relative size. In a scratch run on the
-schematic (seed 11) the top sources ran 11% high and the tail 10% low, so the sinks had to carry 30% more,
-cmc sat 29 mV above the ibias refresh level, and the SC-CMFB followed it with the outputs 38.7 mV above
-VCM. No row of the specification is on this figure. A mend needs larger bias mirrors and new loop and step
-runs, so it was left open.
+With mismatch at tt, the output common mode at the end of reset stays within the project's 20 mV bound at
+every one of the 30 seeds for both integrators: int1 from -6.6 to +8.1 mV (mean -1.5 mV, sigma 2.8 mV) and
+int2 from -4.7 to +8.5 mV (mean 1.7 mV, sigma 3.1 mV). Before the redesign int1 reached 20.7 mV (sigma
+7.4 mV) and int2 28.2 mV (sigma 12.4 mV), because the int2 sinks carry the difference of the top PMOS
+current and the pair current, so errors of its small vbp mirrors reached them doubled. Those mirrors are
+now twice as long at the same W/L, and in the new int1 the CMFB acts on half the tail, a 25 uA device.
 
 The other spreads are small against their budgets. The OTA1 offset adds to the input one to one, and its
-sigma of 2.2 mV is 0.0028 of full scale against the 0.02 of dc_transfer. The quantizer threshold sits at
--3.2 mV with a sigma of 2.2 mV, inside the 30 mV that the loop suppresses, and the lock window stays between
-56.9 and 73.3 ns.
+sigma of 0.56 mV, with the input pair at 500 um2 a device, is 0.0007 of full scale against the 0.02 of
+dc_transfer. The quantizer threshold sits at -3.2 mV with a sigma of 2.2 mV, inside the 30 mV that the loop
+suppresses, and the lock window stays between 56.9 and 73.3 ns.
 
 ## Crossing corners
 
@@ -118,43 +116,43 @@ recorded for reference.
 
 | row | figure | limit | unit | ss_hot_low | ss_hot_high | ss_cold_high | ss_cold_low_lowrc | ff_cold_low | ff_cold_high | ff_hot_low | ff_hot_high_highrc | ff_cold_high_highrc | tt_cold | tt_hot | tt_highrc | tt_lowrc | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| int1_pm_dm | pm_dm | at least 55 | deg | 85.7 | 86 | 86.8 | 86.5 | 84.4 | 84.6 | 84.2 | 85.2 | 85.3 | 85.3 | 85 | 85.4 | 84.7 | met |
-| int1_pm_cm | pm_cm | at least 55 | deg | 94 | 94.3 | 94.9 | 86.3 | 92.9 | 94.4 | 94.2 | 93.3 | 93.4 | 94.2 | 94.1 | 93.7 | 94.7 | met |
-| int1_pm_hold | pm_hold | at least 45 | deg | 79.8 | 79.8 | 79.7 | 81.2 | 80 | 79.1 | 79 | 80 | 79.7 | 79.2 | 79.4 | 79.6 | 78.9 | met |
-| int1_loop_vx | vx_err_mv | at most 10 | mV | 2.84 | 4.85 | 4.43 | 3.26 | 3.26 | 4.43 | 2.69 | 4.85 | 4.43 | 0.582 | 1 | 0.581 | 0.581 | met |
-| int1_loop_cm | cm_err_mv | at most 20 | mV | 2.43 | 2.37 | 5.72 | 6.59 | 6.56 | 5.89 | 2.7 | 2.34 | 5.73 | 5.96 | 2.33 | 5.72 | 5.91 | met |
-| int1_ugf | ugf_mhz |  | MHz | 10.3 | 10.7 | 10.6 | 17.1 | 15 | 15.7 | 16.1 | 9.82 | 9.61 | 12.3 | 12.8 | 10.1 | 17.2 | recorded |
-| int1_dc_gain | dc_gain_db |  | dB | 69.6 | 71.9 | 72.6 | 71.5 | 70.6 | 71.9 | 67.7 | 71 | 71.2 | 71.9 | 70.6 | 71.6 | 71.4 | recorded |
+| int1_pm_dm | pm_dm | at least 55 | deg | 77.8 | 77.9 | 78.1 | 77.1 | 76.4 | 76.3 | 76.4 | 77.5 | 77.2 | 77 | 77 | 77.5 | 76.5 | met |
+| int1_pm_cm | pm_cm | at least 55 | deg | 83.4 | 83.5 | 82.9 | 78 | 82.4 | 83 | 83.8 | 83 | 82.3 | 82.9 | 83.5 | 83 | 83.7 | met |
+| int1_pm_hold | pm_hold | at least 45 | deg | 72.9 | 72.8 | 72.4 | 72.9 | 73.2 | 72.4 | 72.8 | 73.1 | 72.6 | 72.4 | 72.8 | 72.7 | 72.4 | met |
+| int1_loop_vx | vx_err_mv | at most 10 | mV | 2.84 | 4.85 | 4.43 | 3.26 | 3.26 | 4.43 | 2.81 | 4.85 | 4.43 | 0.582 | 1 | 0.582 | 0.582 | met |
+| int1_loop_cm | cm_err_mv | at most 20 | mV | 3.34 | 6.77 | 2.22 | 1.48 | 1.85 | 2.08 | 3.23 | 6.36 | 1.71 | 0.26 | 5.08 | 0.775 | 1.11 | met |
+| int1_ugf | ugf_mhz |  | MHz | 14.1 | 15 | 14.9 | 21.8 | 19.2 | 20.8 | 20.6 | 13.7 | 13.5 | 16.5 | 17.2 | 14 | 22.2 | recorded |
+| int1_dc_gain | dc_gain_db |  | dB | 67.8 | 70.8 | 71.1 | 69.1 | 68 | 69.9 | 64.9 | 69.6 | 69 | 69.8 | 68.9 | 69.9 | 69.3 | recorded |
 
 ### int2_loop
 
 | row | figure | limit | unit | ss_hot_low | ss_hot_high | ss_cold_high | ss_cold_low_lowrc | ff_cold_low | ff_cold_high | ff_hot_low | ff_hot_high_highrc | ff_cold_high_highrc | tt_cold | tt_hot | tt_highrc | tt_lowrc | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| int2_pm_dm | pm_dm | at least 45 | deg | 89.8 | 89.7 | 90.5 | 101.0 | 92.2 | 89.2 | 88.8 | 89 | 89.2 | 89.7 | 89.2 | 89.4 | 89.4 | met |
-| int2_pm_cm | pm_cm | at least 45 | deg | 89.7 | 89.9 | 90.1 | 86.2 | 88.6 | 89.3 | 89.3 | 89.4 | 89.3 | 89.5 | 89.5 | 89.5 | 89.6 | met |
-| int2_pm_hold | pm_hold | at least 45 | deg | 75.6 | 76.2 | 75.6 | 73 | 74.5 | 75.4 | 75.1 | 77.3 | 76.8 | 75.1 | 75.7 | 76.1 | 74.4 | met |
+| int2_pm_dm | pm_dm | at least 45 | deg | 89.4 | 89.2 | 89.8 | 99.9 | 91.3 | 88.3 | 88.2 | 88.4 | 88.3 | 88.9 | 88.6 | 88.7 | 88.8 | met |
+| int2_pm_cm | pm_cm | at least 45 | deg | 88.5 | 88.6 | 88.6 | 84.8 | 87.2 | 87.9 | 88.2 | 88.1 | 87.6 | 88 | 88.4 | 88.2 | 88.4 | met |
+| int2_pm_hold | pm_hold | at least 45 | deg | 73.8 | 74.2 | 72.6 | 70.7 | 71.1 | 72 | 72.7 | 74.8 | 72.9 | 71.8 | 73.5 | 73.5 | 72 | met |
 | int2_loop_vx | vx_err_mv | at most 10 | mV | 2.05 | 3.49 | 1.41 | 0.0199 | 0.0199 | 1.41 | 2.04 | 3.49 | 1.41 | 0.697 | 2.77 | 0.7 | 0.7 | met |
-| int2_loop_cm | cm_err_mv | at most 20 | mV | 2.88 | 1.03 | 1.86 | 6.99 | 1.67 | 2.49 | 1.4 | 5.8 | 2.85 | 1.59 | 1.47 | 0.533 | 1.17 | met |
-| int2_ugf | ugf_mhz |  | MHz | 12.8 | 13.3 | 12.8 | 34.6 | 20 | 20.8 | 21.4 | 12.1 | 11.6 | 15.6 | 16.4 | 12.5 | 22.8 | recorded |
-| int2_dc_gain | dc_gain_db |  | dB | 65.8 | 67.6 | 67.4 | 67.4 | 65.7 | 66.6 | 63.9 | 66.2 | 65.2 | 66.7 | 66.5 | 66.9 | 67.3 | recorded |
+| int2_loop_cm | cm_err_mv | at most 20 | mV | 0.761 | 0.856 | 1.04 | 3.39 | 2.87 | 0.802 | 0.731 | 1.33 | 0.582 | 1.82 | 0.218 | 1.44 | 1.79 | met |
+| int2_ugf | ugf_mhz |  | MHz | 12.9 | 13.4 | 13 | 35.1 | 20.4 | 21.1 | 21.5 | 12.2 | 11.8 | 15.8 | 16.5 | 12.6 | 23 | recorded |
+| int2_dc_gain | dc_gain_db |  | dB | 67.9 | 70.2 | 69.7 | 69.5 | 67.9 | 69.1 | 66.2 | 68.8 | 67.2 | 68.9 | 68.9 | 69.3 | 69.7 | recorded |
 
 ### int_step
 
 | row | figure | limit | unit | ss_hot_low | ss_hot_high | ss_cold_high | ss_cold_low_lowrc | ff_cold_low | ff_cold_high | ff_hot_low | ff_hot_high_highrc | ff_cold_high_highrc | tt_cold | tt_hot | tt_highrc | tt_lowrc | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| int1_cm_release | int1_cm_release_d1_mv | -20 to 20 | mV | 5.6 | 12.5 | 7.65 | 10.6 | 9.18 | 12.7 | 9.92 | 11.6 | 7.45 | 8.82 | 11.2 | 7.12 | 11.7 | met |
-| int1_cm_release_d0 | int1_cm_release_d0_mv | -20 to 20 | mV | 5.59 | 12.5 | 7.65 | 10.6 | 9.16 | 12.7 | 9.92 | 11.6 | 7.44 | 8.82 | 11.2 | 7.12 | 11.6 | met |
-| int1_step1_d1 | int1_step1_d1_mv |  | mV | -117.4 | -115.7 | -110.7 | -116.3 | -116.7 | -114.4 | -116.4 | -115.7 | -115.1 | -115.3 | -115.8 | -116.3 | -115.3 | recorded |
-| int1_step2_d1 | int1_step2_d1_mv |  | mV | -119.7 | -119.8 | -118.5 | -119.8 | -119.6 | -119.7 | -119.6 | -119.8 | -120.0 | -120.0 | -119.7 | -119.7 | -119.7 | recorded |
-| int1_settle_d1 | int1_settle_d1_mv |  | mV | 0.358 | 0.369 | 3.34 | 1.06 | 0.1 | 0.173 | 0.0036 | 0.408 | 3.02 | 1.69 | 0.0449 | 0.69 | 0.0088 | recorded |
-| int1_step1_d0 | int1_step1_d0_mv |  | mV | 200.3 | 202.0 | 168.6 | 192.2 | 200.4 | 202.7 | 200.7 | 202.0 | 198.2 | 194.1 | 201.7 | 201.2 | 201.9 | recorded |
-| int1_step2_d0 | int1_step2_d0_mv |  | mV | 198.1 | 198.1 | 180.1 | 200.2 | 197.6 | 197.6 | 197.3 | 198.1 | 199.6 | 200.8 | 197.8 | 198.1 | 197.6 | recorded |
-| int1_settle_d0 | int1_settle_d0_mv |  | mV | 1.84 | 1.76 | 8.79 | 10.1 | 0.566 | 0.825 | 0.0052 | 2.34 | 19.4 | 11.8 | 0.17 | 4.55 | 0.0194 | recorded |
-| int2_step1_d1 | int2_step1_d1_mv |  | mV | -61.5 | -61.5 | -61.4 | -59.8 | -58.3 | -58.3 | -58.3 | -61.4 | -61.4 | -59.9 | -59.9 | -61.5 | -58.3 | recorded |
-| int2_step1_d0 | int2_step1_d0_mv |  | mV | 261.3 | 261.4 | 261.2 | 256.7 | 258.2 | 258.2 | 258.1 | 261.4 | 261.3 | 259.8 | 259.8 | 261.4 | 258.2 | recorded |
-| int2_settle_d0 | int2_settle_d0_mv |  | mV | 0.0566 | 0.046 | 1.25 | 0.0573 | 0.0035 | 0.0042 | 0.0002 | 0.0725 | 0.302 | 0.0598 | 0.0037 | 0.0965 | 0.0002 | recorded |
-| int1_fs_step | int1_fs_step_mv |  | mV | 317.2 | 317.3 | 313.2 | 317.0 | 316.9 | 316.9 | 316.8 | 316.8 | 303.7 | 317.1 | 317.3 | 316.2 | 316.9 | recorded |
-| int1_fs_settle | int1_fs_settle_mv |  | mV | 15.8 | 12.3 | 143.2 | 0.104 | 0.275 | 0.335 | 0.0297 | 28.3 | 222.9 | 13.7 | 1.04 | 56.9 | 0.0258 | recorded |
+| int1_cm_release | int1_cm_release_d1_mv | -20 to 20 | mV | -2.71 | -0.158 | -4.79 | -3.25 | -4.43 | 2.48 | -3.39 | -2.5 | 0.21 | -3.82 | -0.609 | -1.99 | -2.07 | met |
+| int1_cm_release_d0 | int1_cm_release_d0_mv | -20 to 20 | mV | -2.71 | -0.166 | -4.78 | -3.25 | -4.43 | 2.49 | -3.48 | -2.51 | 0.251 | -3.82 | -0.607 | -2 | -2.08 | met |
+| int1_step1_d1 | int1_step1_d1_mv |  | mV | -115.4 | -112.3 | -109.1 | -114.0 | -114.1 | -109.9 | -113.6 | -112.3 | -112.2 | -112.4 | -112.4 | -113.4 | -111.3 | recorded |
+| int1_step2_d1 | int1_step2_d1_mv |  | mV | -119.8 | -119.8 | -119.2 | -119.7 | -119.7 | -119.8 | -119.7 | -119.8 | -119.8 | -119.8 | -119.8 | -119.8 | -119.8 | recorded |
+| int1_settle_d1 | int1_settle_d1_mv |  | mV | 0.0216 | 0.0361 | 1.56 | 0.27 | 0.0256 | 0.0417 | 0.0075 | 0.0241 | 0.0373 | 0.298 | 0.0181 | 0.0241 | 0.014 | recorded |
+| int1_step1_d0 | int1_step1_d0_mv |  | mV | 201.9 | 205.0 | 184.0 | 201.8 | 202.4 | 206.6 | 202.9 | 205.0 | 205.2 | 203.4 | 204.5 | 203.9 | 205.3 | recorded |
+| int1_step2_d0 | int1_step2_d0_mv |  | mV | 197.5 | 197.5 | 193.4 | 197.1 | 196.8 | 196.8 | 196.7 | 197.5 | 197.5 | 197.4 | 197.2 | 197.5 | 196.8 | recorded |
+| int1_settle_d0 | int1_settle_d0_mv |  | mV | 0.0086 | 0.0004 | 4.98 | 1.57 | 0.0071 | 0.0067 | 0.0052 | 0.0051 | 0.314 | 1.41 | 0.0008 | 0.0594 | 0.0019 | recorded |
+| int2_step1_d1 | int2_step1_d1_mv |  | mV | -61.5 | -61.5 | -61.4 | -59.8 | -58.3 | -58.3 | -58.3 | -61.5 | -61.4 | -59.9 | -59.9 | -61.5 | -58.3 | recorded |
+| int2_step1_d0 | int2_step1_d0_mv |  | mV | 261.4 | 261.4 | 261.3 | 256.7 | 258.2 | 258.2 | 258.2 | 261.4 | 261.4 | 259.8 | 259.8 | 261.4 | 258.3 | recorded |
+| int2_settle_d0 | int2_settle_d0_mv |  | mV | 0.0359 | 0.0309 | 1.28 | 0.049 | 0.0005 | 0.0009 | 0.0002 | 0.0513 | 0.252 | 0.0479 | 0.0019 | 0.0589 | 0.0001 | recorded |
+| int1_fs_step | int1_fs_step_mv |  | mV | 317.1 | 317.1 | 317.1 | 316.4 | 316.3 | 316.3 | 316.3 | 317.1 | 317.1 | 316.8 | 316.8 | 317.1 | 316.3 | recorded |
+| int1_fs_settle | int1_fs_settle_mv | at most 1 | mV | 0.0048 | 0.0053 | 0.01 | 0.001 | 0.001 | 0.0019 | 0.0023 | 0.0058 | 0.0128 | 0.0033 | 0.0009 | 0.008 | 0.0009 | met |
 | int1_vx_cm_40 | int1_vx_cm_40_v |  | V | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | recorded |
 
 ### bounce
@@ -174,17 +172,24 @@ recorded for reference.
 
 | row | figure | limit | unit | ss_hot_low | ss_hot_high | ss_cold_high | ss_cold_low_lowrc | ff_cold_low | ff_cold_high | ff_hot_low | ff_hot_high_highrc | ff_cold_high_highrc | tt_cold | tt_hot | tt_highrc | tt_lowrc | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| powerdown_current | ivdda_ua | at most 1 | uA | 0.0085 | 0.0101 | 0.0042 | 0.0028 | 0.0032 | 0.0045 | 0.0114 | 0.0158 | 0.0045 | 0.0035 | 0.0102 | 0.006 | 0.006 | met |
+| powerdown_current | ivdda_ua | at most 1 | uA | 0.0102 | 0.0144 | 0.0023 | 0.0011 | 0.0016 | 0.0024 | 0.0146 | 0.0207 | 0.0024 | 0.0019 | 0.014 | 0.0039 | 0.0039 | met |
 
 ### convert
 
 | row | figure | limit | unit | ss_hot_low | ss_hot_high | ss_cold_high | ss_cold_low_lowrc | ff_cold_low | ff_cold_high | ff_hot_low | ff_hot_high_highrc | ff_cold_high_highrc | tt_cold | tt_hot | tt_highrc | tt_lowrc | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| function | error_fs | at most 0.02 |  | 0.0014 | 0.00096 | 0.0014 | 0.00096 | 0.00096 | 0.0019 | 0.0014 | 0.00096 | 0.00096 | 0.00096 | 0.00096 | 0.00096 | 0.0019 | met |
+| function | error_fs | at most 0.02 |  | 0.00048 | 0.0014 | 0.00096 | 0.0014 | 0.0014 | 0.00096 | 0.00096 | 0.0014 | 0.0014 | 0.0014 | 0.0014 | 0.00096 | 0.0014 | met |
 | wakeup | wake_us | at most 20 | us | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | met |
-| convert_power | power_mw |  | mW | 0.179 | 0.237 | 0.176 | 0.193 | 0.176 | 0.238 | 0.252 | 0.22 | 0.163 | 0.173 | 0.239 | 0.176 | 0.267 | recorded |
-| convert_v1_peak | v1_peak_fs |  |  | 0.388 | 0.386 | 0.403 | 0.412 | 0.384 | 0.405 | 0.384 | 0.373 | 0.358 | 0.385 | 0.385 | 0.387 | 0.382 | recorded |
-| convert_v2_peak | v2_peak_fs |  |  | 0.26 | 0.246 | 0.262 | 0.279 | 0.251 | 0.274 | 0.251 | 0.253 | 0.236 | 0.248 | 0.252 | 0.246 | 0.241 | recorded |
+| convert_power | power_mw |  | mW | 0.28 | 0.368 | 0.272 | 0.307 | 0.275 | 0.368 | 0.398 | 0.336 | 0.247 | 0.268 | 0.374 | 0.272 | 0.421 | recorded |
+| convert_v1_peak | v1_peak_fs |  |  | 0.385 | 0.381 | 0.383 | 0.377 | 0.417 | 0.409 | 0.38 | 0.38 | 0.38 | 0.398 | 0.417 | 0.382 | 0.376 | recorded |
+| convert_v2_peak | v2_peak_fs |  |  | 0.254 | 0.248 | 0.265 | 0.249 | 0.287 | 0.27 | 0.231 | 0.258 | 0.259 | 0.302 | 0.286 | 0.257 | 0.253 | recorded |
+
+### model
+
+| row | figure | limit | unit | ss_hot_low | ss_hot_high | ss_cold_high | ss_cold_low_lowrc | ff_cold_low | ff_cold_high | ff_hot_low | ff_hot_high_highrc | ff_cold_high_highrc | tt_cold | tt_hot | tt_highrc | tt_lowrc | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| model_sndr | sndr_db | at least 80 | dB | no value | no value | no value | no value | no value | no value | no value | no value | 83.9 | no value | no value | no value | no value | met |
+| model_sine_tone | sine_tone_dbfs | at most -92 | dBFS | no value | no value | no value | no value | no value | no value | no value | no value | -100.9 | no value | no value | no value | no value | met |
 
 ## Mismatch at tt
 
@@ -204,10 +209,10 @@ value is the longer of its two edges and whose mean and sigma this script takes 
 |---|---|---|---|---|---|---|---|---|---|
 | quantizer threshold (mV) |  | -3.18 | 2.2 | -8.7 | 0.866 | -4.12 (-0.4 sigma) | -2.84 (+0.2 sigma) | -5.4 (-1.0 sigma) | -6.12 (-1.3 sigma) |
 | lock window, longer edge (ns) | 25 to 150 | 67.2 | 4.53 | 56.9 | 73.3 | 68 (+0.2 sigma) | 67.6 (+0.1 sigma) | 64.2 (-0.7 sigma) | 70.2 (+0.7 sigma) |
-| int1 offset in reset (mV) |  | -0.0412 | 2.24 | -5.91 | 3.46 | 3.46 (+1.6 sigma) | 2.4 (+1.1 sigma) | 1.82 (+0.8 sigma) | 0.391 (+0.2 sigma) |
-| int2 offset in reset (mV) |  | -0.0178 | 4.62 | -9.55 | 11 | 1.72 (+0.4 sigma) | -4.95 (-1.1 sigma) | 1.22 (+0.3 sigma) | -0.918 (-0.2 sigma) |
-| int1 output common mode from VCM (mV) | -20 to 20 | 8.01 | 7.38 | -11.9 | 20.7 | 3.13 (-0.7 sigma) | 10.6 (+0.3 sigma) | -11.9 (-2.7 sigma) | -1.18 (-1.2 sigma) |
-| int2 output common mode from VCM (mV) | -20 to 20 | 6.39 | 12.4 | -18.6 | 28.2 | 25.2 (+1.5 sigma) | 7.8 (+0.1 sigma) | 3.36 (-0.2 sigma) | 15.7 (+0.7 sigma) |
+| int1 offset in reset (mV) |  | -0.0271 | 0.562 | -1.28 | 0.715 | 0.715 (+1.3 sigma) | -0.0755 (-0.1 sigma) | -1.2 (-2.1 sigma) | -0.595 (-1.0 sigma) |
+| int2 offset in reset (mV) |  | -0.976 | 3.5 | -10.8 | 6.96 | 1.74 (+0.8 sigma) | -1.75 (-0.2 sigma) | -1.91 (-0.3 sigma) | -4.06 (-0.9 sigma) |
+| int1 output common mode from VCM (mV) | -20 to 20 | -1.45 | 2.82 | -6.6 | 8.08 | 2.31 (+1.3 sigma) | 0.901 (+0.8 sigma) | -1.81 (-0.1 sigma) | -3.6 (-0.8 sigma) |
+| int2 output common mode from VCM (mV) | -20 to 20 | 1.73 | 3.06 | -4.68 | 8.52 | 2.46 (+0.2 sigma) | 2.02 (+0.1 sigma) | 0.429 (-0.4 sigma) | -2.96 (-1.5 sigma) |
 
 | row | figure | limit | verdict |
 |---|---|---|---|
@@ -215,45 +220,40 @@ value is the longer of its two edges and whose mean and sigma this script takes 
 | single_threshold | bounce.missed_transitions | at most 0 | met |
 | lock_window | bounce.lock_ns | 25 to 150 ns | met |
 | quant_offset_3sigma | bounce.threshold_mv | -30 to 30 mV | met |
-| int1_cm_err | int_offset.int1_cm_err_mv | -20 to 20 mV | missed |
-| int2_cm_err | int_offset.int2_cm_err_mv | -20 to 20 mV | missed |
-
-Rows that signoff did not pass, in its words:
-
-- int1_cm_err: 20.7413 mV (at least -20, at most 20) at tt sample 15; 30 values from -11.919 to 20.741, 1 outside
-- int2_cm_err: 28.1781 mV (at least -20, at most 20) at tt sample 16; 30 values from -18.587 to 28.178, 4 outside
+| int1_cm_err | int_offset.int1_cm_err_mv | -20 to 20 mV | met |
+| int2_cm_err | int_offset.int2_cm_err_mv | -20 to 20 mV | met |
 
 Each sample, with the lock window of the rising and then the falling decision where they differ:
 
 | seed | quantizer threshold (mV) | lock window (ns) | int1 offset in reset (mV) | int2 offset in reset (mV) | int1 output common mode from VCM (mV) | int2 output common mode from VCM (mV) |
 |---|---|---|---|---|---|---|
-| 1 | -4.12 | 68 / 51.3 | 3.46 | 1.72 | 3.13 | 25.2 |
-| 2 | -2.84 | 67.6 / 62.3 | 2.4 | -4.95 | 10.6 | 7.8 |
-| 3 | -5.4 | 64.2 / 58.3 | 1.82 | 1.22 | -11.9 | 3.36 |
-| 4 | -6.12 | 70.2 / 54.5 | 0.391 | -0.918 | -1.18 | 15.7 |
-| 5 | -3.5 | 61.5 / 49.6 | 0.464 | -4.53 | 0.792 | 1.16 |
-| 6 | -1.24 | 73.3 / 50.2 | 2.23 | 11 | 0.425 | 20.7 |
-| 7 | -1.02 | 68.9 / 58.3 | 0.0243 | -0.635 | 4.08 | -2.14 |
-| 8 | -1.87 | 71.2 / 60.3 | 0.762 | 6.29 | 15 | -5.37 |
-| 9 | -0.806 | 62.5 / 49.9 | 0.252 | 3.46 | 13.5 | -18.6 |
-| 10 | -5.14 | 70.4 / 56.6 | -0.263 | -0.0917 | -0.474 | 18.7 |
-| 11 | -4.99 | 73.1 / 62 | -4.17 | 7.28 | 3.88 | 5.49 |
-| 12 | -8.7 | 69.1 / 58.3 | 1.05 | 0.769 | 6.53 | -16 |
-| 13 | -3.25 | 72.4 / 56.3 | -2.21 | 2.97 | 11.6 | 10.5 |
-| 14 | 0.739 | 56.9 / 48.1 | -2.16 | -1.59 | 3.38 | -10.4 |
-| 15 | 0.866 | 62.4 / 50.3 | 1.84 | 0.359 | 20.7 | 14 |
-| 16 | -1.63 | 64.4 / 56.3 | 0.205 | -2.98 | 6.63 | 28.2 |
-| 17 | -2.99 | 73.1 / 56.3 | 1.11 | -3.36 | 15 | 15.5 |
-| 18 | -1.85 | 70.1 / 56.3 | -1.58 | -7.35 | 13.3 | 13.4 |
-| 19 | -1.79 | 68.1 / 54.3 | -5.91 | 0.906 | 1.52 | 6.91 |
-| 20 | -5.7 | 69.6 / 64.8 | 1.4 | -4.89 | 17 | 9.04 |
-| 21 | -4.94 | 60.7 / 48.3 | -2.26 | -9.55 | 15.1 | -8.76 |
-| 22 | -1.98 | 61.4 / 50.3 | 1.17 | 4.51 | 6.87 | 15.1 |
-| 23 | -3.82 | 63.2 / 58.3 | 1.91 | 5.32 | 5.1 | 24.9 |
-| 24 | -2.79 | 66.3 / 54.1 | 1.14 | -5.17 | 16.2 | 8.34 |
-| 25 | -1.22 | 66.4 / 52.3 | -2.24 | 0.0437 | 16.7 | -5.47 |
-| 26 | -4.01 | 72.7 / 49.8 | -1.6 | -6.95 | -0.348 | -2.73 |
-| 27 | -6.26 | 73 / 62.3 | -3.96 | 0.696 | 7.27 | 2.48 |
-| 28 | -1.52 | 66.2 / 47.9 | -0.664 | 0.149 | 10.2 | -11.6 |
-| 29 | -5.38 | 68.1 / 58.5 | 1.03 | 3.6 | 13.4 | 16.9 |
-| 30 | -2.04 | 60.4 / 60.3 | 3.14 | 2.16 | 16.3 | 9.49 |
+| 1 | -4.12 | 68 / 51.3 | 0.715 | 1.74 | 2.31 | 2.46 |
+| 2 | -2.84 | 67.6 / 62.3 | -0.0755 | -1.75 | 0.901 | 2.02 |
+| 3 | -5.4 | 64.2 / 58.3 | -1.2 | -1.91 | -1.81 | 0.429 |
+| 4 | -6.12 | 70.2 / 54.5 | -0.595 | -4.06 | -3.6 | -2.96 |
+| 5 | -3.5 | 61.5 / 49.6 | 0.39 | -3.55 | 0.984 | -1.56 |
+| 6 | -1.24 | 73.3 / 50.2 | -0.143 | 6.38 | -2.33 | -1.02 |
+| 7 | -1.02 | 68.9 / 58.3 | 0.193 | -0.0453 | -4.71 | 2.35 |
+| 8 | -1.87 | 71.2 / 60.3 | -1.02 | -0.725 | -0.0856 | 8.52 |
+| 9 | -0.806 | 62.5 / 49.9 | 0.669 | 0.909 | -2.53 | -0.713 |
+| 10 | -5.14 | 70.4 / 56.6 | -1.28 | -4.59 | -5.78 | 1.38 |
+| 11 | -4.99 | 73.1 / 62 | 0.0046 | -0.583 | -3.32 | -0.933 |
+| 12 | -8.7 | 69.1 / 58.3 | -0.522 | 6.96 | -1.46 | 4.03 |
+| 13 | -3.25 | 72.4 / 56.3 | 0.267 | -3.41 | -2.16 | 6.11 |
+| 14 | 0.739 | 56.9 / 48.1 | -0.315 | -10.8 | -1.04 | 2.67 |
+| 15 | 0.866 | 62.4 / 50.3 | 0.663 | 0.843 | -0.974 | -0.719 |
+| 16 | -1.63 | 64.4 / 56.3 | 0.155 | 1.55 | -1.83 | 2.78 |
+| 17 | -2.99 | 73.1 / 56.3 | 0.697 | -0.451 | 2.26 | 2.91 |
+| 18 | -1.85 | 70.1 / 56.3 | 0.694 | 0.0142 | -0.808 | 5.24 |
+| 19 | -1.79 | 68.1 / 54.3 | 0.174 | -3.66 | -3.98 | -0.736 |
+| 20 | -5.7 | 69.6 / 64.8 | 0.247 | 0.74 | 0.13 | 7.72 |
+| 21 | -4.94 | 60.7 / 48.3 | -0.365 | 2.03 | -6.6 | 5.63 |
+| 22 | -1.98 | 61.4 / 50.3 | -0.049 | -2.58 | -4.05 | 4 |
+| 23 | -3.82 | 63.2 / 58.3 | -0.0022 | -1.68 | -1.78 | 1.52 |
+| 24 | -2.79 | 66.3 / 54.1 | -0.835 | -0.384 | 0.188 | 0.698 |
+| 25 | -1.22 | 66.4 / 52.3 | 0.498 | 2.63 | -3.65 | -1.98 |
+| 26 | -4.01 | 72.7 / 49.8 | -0.341 | -3.1 | -0.302 | 1.98 |
+| 27 | -6.26 | 73 / 62.3 | 0.154 | -6.31 | -3.24 | -4.68 |
+| 28 | -1.52 | 66.2 / 47.9 | 0.108 | -0.959 | 8.08 | -0.167 |
+| 29 | -5.38 | 68.1 / 58.5 | 0.537 | -3.91 | -0.0378 | 2.67 |
+| 30 | -2.04 | 60.4 / 60.3 | -0.245 | 1.34 | -2.39 | 2.11 |

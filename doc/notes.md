@@ -48,6 +48,31 @@ The chain, driver and feedback sections of ip/hackle_clkgen.spice were first typ
 
 **Reset left a residue at the cold corner.** convert read v1 at +0.06 or -0.08 of full scale at reset release at ss_cold, with a sign that followed the last bit, against 1e-5 at tt. The clocks and the DAC keep running in reset, so every reset ph2 put input and DAC charge on Ci, and the reset switch, at mid-rail in its dead zone at ss_cold, cleared it only in part. The DAC NANDs of both integrators now take rstb as a third input, so the Cs1 and Cd2 bottom plates float in a reset ph2. convert now reads -0.0013 and -0.0005 of full scale at ss_cold (extracted int1), 5 ns before release.
 
+**OTA1 redesigned for slew and noise.** The first OTA1 slewed at 5.2 V/us at ss_cold (model_step, extracted), and its in-band noise from .noise was 24 to 27 uV, most of it 1/f noise of its 10/1 NMOS sinks. The redesign runs each fold branch at 25 uA, about 2.5 times the old current, which brings the slew to about 12.5 V/us at ss_cold. The sinks (125/6) and tops (250/2.5) are long because a current source's 1/f current at a fixed current falls as 1/L^2, and they keep the old current densities, so their headroom at ss_cold stays as it was (0.23 V on the tops and 0.15 V on the sinks, against 0.09 V and 0.06 V of Vdsat). The pair grew to 250/2 for the same reason. The sinks now sit on a fixed bias line (vbn), and half the tail sits on cmc, so the CMFB device is a 25 uA device whose noise is common mode. Three other ways of splitting the CMFB were tried on the schematic with estimated wire loads (300 fF on each output, 275 fF on each virtual ground), in `signoff sim` runs of model_step, int1_loop and a reset transient:
+
+| CMFB device | failure | why |
+|---|---|---|
+| the whole tail on cmc | slew 10.2 V/us at ss_cold against 13.4 with split sinks at the same current | when ph2 closes, the virtual grounds kick the output common mode up and cmc with it, the tail surged from 33 to 89 uA, the heavy side's fold node collapsed and the light side's pair device took the rest, then cmc undershot and the tail sagged to 23 uA |
+| small NMOS sinks beside long fixed sinks | 2.9 to 3.4 uV of 1/f noise from each small sink | a sink on cmc must match the pin diode, so it stays short |
+| small PMOS tops on cmc, refreshed from a matched PMOS diode | output common mode 35 to 39 mV from VCM at the end of reset | a PMOS-gate level of 0.44 V at ss_cold puts all the refresh switch's charge in its NMOS, and a small device's gm turns every current error into millivolts on cmc |
+
+With half the tail on cmc, three more faults came up before the common mode at reset release held. The 8/16 um transmission gates of the refresh switches injected enough charge on Cr to put the output common mode 20 to 36 mV from VCM at ff_hot, so the four switches on the cmc side are now single 1/0.15 NMOS devices, which pass the 0.65 to 0.70 V of cmc in about 1 ns. The vbn diode sat at 0.6 V of drain voltage against the sinks' 0.2 V, so the sinks ran 2.8% low and the tail had to make up for it. A cascode (xmbnx) now holds the diode at the sinks' drain voltage. Last, a first netlist gave the two tail halves 25 um each, which is 12.5 uA at the pin diode's 1 uA a square, so cmc railed and every margin printed as 0. They are 50/2 now.
+
+Half the tail on cmc puts 100 um2 of gate on that node, against the 20 um2 of the former sinks, and the SC-CMFB still clears the start-up error within the 16 reset clocks. The CMFB loop holds cmc where the tail needs it, so the refresh divides Cr against Cc alone and the gate capacitance does not enter. A scratch copy of model_step.sp that printed the output common mode 5 ns before each rising clock edge, on the merged extraction, gave at ss_cold:
+
+| clock in reset | 1 | 3 | 4 | 6 | 8 | 10 | 12 | 14 | 16 |
+|---|---|---|---|---|---|---|---|---|---|
+| this design (mV from VCM) | 654 | 642 | 496 | 126 | 34 | 6.7 | -0.8 | -2.9 | -3.5 |
+| 6e2c5b5 (mV from VCM) | -609 | -205 | -114 | -31 | -5.4 | 2.5 | 5.0 | 5.7 | 5.9 |
+
+The operating point leaves the CMFB capacitors at an arbitrary charge. Here it left the outputs 654 mV high, which the loop takes three clocks to leave, and from there the error halves each clock.
+
+**The extracted int1 moved the common mode at reset release.** The first extraction of the new cell put the output common mode at reset release 6.7 mV from VCM at tt and 5.0 mV at ss_cold (int_step), against 0.6 and -1.8 mV on the schematic with estimated loads. Two couplings did it, found by removing parasitic capacitors from a copy of the merged netlist. The cmc track ran beside ph2 in the CMFB row's channel (14.7 fF), and crp_c ran beside outp (4.5 fF), which carried the output common mode of each ph1 into the refresh. layout/hackle_int1.py now puts the CMFB's own nodes (cmc, crp_c, crn_c) first in each channel, each between two quiet nets (vssa, ibias, vcm, vdda), and cmc first among the spines. int_step then gives -2.4 mV at tt and -3.5 mV at ss_cold.
+
+**Latch-up distance in the new sinks.** Magic's LU.2 flagged 18 places in the sink row, whose fingers were 15 um tall, so their far edge lay more than 15 um from the tap rail below the row. The sinks and the vbn diode now use 12.5 um fingers (125/6), at 20% more current a square, which the headroom allows.
+
+**int2 output common mode with mismatch.** The int2 sinks carry the top PMOS current less the pair current. An error in the vbp mirrors (xmbp_n at 2/1, xmbp_p at 4/1) therefore reached them at twice its size, and the SC-CMFB moved cmc, and the outputs with it, by up to 28 mV over 30 seeds at tt. Every int2 mirror is now twice as long at the same W/L (NMOS fingers of 2/2 from the pin diode to the sinks, PMOS fingers of 8/2 in xmbp_p and xmtop), and the vbp branch runs at 4 uA, which costs 2.2 uA at tt. In `signoff run` of a copy of crossings/hackle_mismatch.toml that held only int_offset, with the old int1, the common mode over the same 30 seeds went from -18.6..+28.2 mV (sigma 12.4 mV) to -10.6..+6.4 mV (sigma 4.1 mV), while the int2_loop margins dropped by less than 3 degrees and the int_step figures moved by at most 0.12 mV. `make mismatch` with both new integrators is in doc/crossings.md.
+
 ## Quantizer
 
 | what failed | cause | fix |
@@ -83,7 +108,36 @@ model/hackle_model.sv updates both integrators once a clock with the switched-ca
 
 **SNDR script reference.** The test of tools/sndr.py checks the SQNR of the ideal loop against the in-band power of its quantization error shaped by (1 - z^-1)^2. That transfer belongs to the error e = y - v2/(a1 a2), not to e = y - v2, and the reference reads it through a Hann window, because an unwindowed spectrum misread the in-band error by up to 1 dB at 1 kHz. The script reads 84.0 dB for the ideal loop from reset over 66560 samples, where the plan gave 84.8 dB. A record ten times longer reads 85.3 dB.
 
-**Noise above the plan.** .noise in the ph2 state puts OTA1's in-band noise, referred to its input, at 24 to 27 uV over 39 Hz to 10 kHz, against the 8 to 11 uV that the plan gave the input pair's flicker noise alone. The per-clock white terms are 70 to 99 uV sampled on Cs1 in ph1 and 110 to 146 uV on the virtual grounds at the end of ph2. The model gives 76.1 to 79.1 dB against the 72 dB row and misses the 80 dB stretch row. A per-device summary of the same .noise run on the int1 schematic at tt (24.7 uV in all) puts 14.8 uV in each NMOS current sink (xmsink_p and xmsink_n, 10/1), 7.5 uV in each input device (100/1) and 5.4 uV in each top PMOS source. The sinks were sized for current and headroom, not for 1/f noise, so larger sinks are the way to the stretch row. That changes the drawn cell and was not done here.
+**int1's steps on transistors against the model.** `make step-check` (outside CI) runs int_step and the model bench at each corner with `signoff sim` on the merged extraction, then model/step_check.py feeds the model's own ph2 trajectory (model/trajectory_tb.sv calls the trajectory function of hackle_model.sv) with the parameters that the model bench measured at the same corner, from the start and end values of each transistor step. It compares how far int1's output still moves over the last 55 ns of ph2. The run of this design gave:
+
+| corner | step | size (mV) | transistors, last 55 ns (mV) | model, last 55 ns (mV) | model short at the end (mV) | difference (mV) |
+|---|---|---|---|---|---|---|
+| tt | first after reset, d = 1 | -112.4 | -0.023 | 0.000 | 0.000 | -0.023 |
+| tt | first after reset, d = 0 | 204.5 | 0.001 | 0.000 | 0.000 | +0.001 |
+| tt | full scale, d = 1 to 0 | 316.8 | 0.002 | 0.000 | 0.000 | +0.002 |
+| ss_cold | first after reset, d = 1 | -115.2 | -0.400 | -0.000 | 0.000 | -0.400 |
+| ss_cold | first after reset, d = 0 | 200.5 | 2.050 | 0.000 | 0.000 | +2.050 |
+| ss_cold | full scale, d = 1 to 0 | 317.2 | 0.030 | 0.002 | 0.000 | +0.028 |
+| ff_hot | first after reset, d = 1 | -110.1 | -0.010 | 0.000 | 0.000 | -0.010 |
+| ff_hot | first after reset, d = 0 | 206.5 | 0.001 | 0.000 | 0.000 | +0.001 |
+| ff_hot | full scale, d = 1 to 0 | 316.3 | 0.001 | 0.000 | 0.000 | +0.001 |
+
+The largest difference is 2.05 mV, at ss_cold on the first step after reset with the bit low. That step comes while the virtual grounds still walk from VCM toward VREFP, where the PMOS top-plate switches are slow (Integrators, First steps after reset are slow at ss_cold), and the model leaves that start-up out. On the full-scale step, 24 clocks after reset, transistors and model agree within 0.03 mV at every corner, and both settle within 0.03 mV of the end of ph2.
+
+**Noise above the plan.** .noise in the ph2 state puts OTA1's in-band noise, referred to its input, at 24 to 27 uV over 39 Hz to 10 kHz, against the 8 to 11 uV that the plan gave the input pair's flicker noise alone. The per-clock white terms are 70 to 99 uV sampled on Cs1 in ph1 and 110 to 146 uV on the virtual grounds at the end of ph2. The model gives 76.1 to 79.1 dB against the 72 dB row and misses the 80 dB stretch row. A per-device summary of the same .noise run on the int1 schematic at tt (24.7 uV in all) puts 14.8 uV in each NMOS current sink (xmsink_p and xmsink_n, 10/1), 7.5 uV in each input device (100/1) and 5.4 uV in each top PMOS source. The sinks were sized for current and headroom, not for 1/f noise, so larger sinks are the way to the stretch row. That changes the drawn cell and was not done here. The redesigned OTA1 (Integrators) answers it.
+
+**OTA1 noise before and after.** A per-device summary of the ph2 .noise run of model_noise.sp (ngspice's summary points), referred to OTA1's input as that deck refers it, on the merged extraction of each int1:
+
+| device | 6e2c5b5, tt | this design, tt | this design, ss_cold | this design, ff_hot |
+|---|---|---|---|---|
+| each input device (100/1, now 250/2) | 7.8 uV | 4.5 uV | 4.1 uV | 4.9 uV |
+| each sink (10/1 on cmc, now 125/6 on vbn) | 15.5 uV | 2.6 uV | 2.6 uV | 2.7 uV |
+| each top (40/1, now 250/2.5) | 5.6 uV | 2.3 uV | 2.1 uV | 2.5 uV |
+| each cascode, NMOS and PMOS | 0.25 and 0.13 uV | 0.16 and 0.11 uV | 0.19 and 0.10 uV | 0.14 and 0.13 uV |
+| the tail | common mode | common mode | common mode | common mode |
+| OTA1 in band | 25.8 uV | 8.0 uV | 7.5 uV | 8.7 uV |
+
+The 6e2c5b5 column also gives 24.0 uV at ss_cold and 27.3 uV at ff_hot. The deck refers the output noise to the input by Ci1/(Ci1 + Cs1), which leaves out the pair's gate capacitance on the virtual grounds, so the figures read somewhat high, more so for the larger pair.
 
 ## Layout of the first integrator
 
@@ -179,11 +233,11 @@ The clock generator draws 42.7 uA at tt against the 25 uA of the plan. The eight
 
 ### Integrators
 
-The loop benches print 77.7 uA (int1_loop) and 49.5 uA (int2_loop) at tt from a supply that also feeds the bias, which takes 29.8 uA (bias_startup). That leaves about 48 uA for int1 and 20 uA for int2, as planned, and the whole analog supply takes 115 uA while converting at tt (convert, 0.206 mW).
+The loop benches print 140.8 uA (int1_loop) and 51.7 uA (int2_loop) at tt from a supply that also feeds the bias, which takes 29.8 uA (bias_startup). That leaves about 111 uA for int1 and 22 uA for int2. Before the redesign int1 took about 48 uA and the whole analog supply 115 uA while converting at tt (convert, 0.206 mW).
 
 At ff_hot with full-scale inputs, a scratch transient of the bootstrapped switch kept every device within VDD (1.98 V) apart from edge spikes. The gate node undershoots ground by about 60 mV at turn-off, so the cascode xbcas sees 2.04 V gate to drain, and xbqg sees 2.01 V. That deck was not kept. The following have not been run: stability in reset (unity gain through the reset switch), power-down leakage of the integrators alone, and clearing a non-zero v1 in reset. Noise is estimated from .noise by the model bench (see Model and its bench). The loop benches take the operating point with the virtual grounds at VREFP only. The 0.9 V start of the input common mode has only been run in the step transients.
 
-The crossings and the mismatch spread are in doc/crossings.md (make crossings and make mismatch, with int1 extracted). Two findings there are open. At ff, -40 C, 1.98 V with high resistors, where int1 gets 6.4 uA, the full-scale step of int_step is still 223 mV short 55 ns before ph2 ends and ends 14 mV low, because OTA1 slews back from the kick that the virtual grounds give its outputs when ph2 connects Cs1. convert still errs by only 0.001 of full scale there. With mismatch at tt, the output common mode in reset passes 20 mV at one of 30 seeds for int1 (20.7 mV) and at four for int2 (up to 28.2 mV). The int2 sinks carry the difference of two larger currents, so its small bias mirrors (xmbp_n 2/1, xmbp_p 4/1) set the error. Larger mirrors have not been tried. No row of the specification is on either figure.
+The crossings and the mismatch spread are in doc/crossings.md (make crossings and make mismatch, with int1 extracted). With the redesigned OTA1, int1's largest step settles at every crossing (0.013 mV over the last 55 ns at ff, -40 C, 1.98 V with high resistors, where it was 223 mV short), and the output common mode in reset of both integrators stays within 20 mV at all 30 mismatch seeds. The first step after reset is still slow at ss, -40 C, 1.98 V (184 mV of 200 mV), which the discarded clocks cover.
 
 convert once flipped the quantizer on a long time step (tt_cold, in an earlier crossing run on the schematic, error 0.0072): the trapezoidal solution stepped 3.8 ns across the end of a lock window while the trigger output rang, and the trigger and the DFF master flipped in the middle of ph2. `.option method=gear` or a 0.5 ns step limit removed it in scratch runs, at 7.5 min a conversion against 4.8 min. The deck was not changed, and no later run has shown it.
 
