@@ -48,7 +48,7 @@ When PD falls, the sequencer takes the release in two flip-flops, then enables t
 
 ### Power-down
 
-With PD high, the bias and the clock phases are off, every sequencer flip-flop is cleared, and the analog supply draws leakage only (0.016 uA at ff_hot with CLK running). DATA stays high and VALID low, as the table below gives.
+With PD high, the bias and the clock phases are off, every sequencer flip-flop is cleared, and the analog supply draws leakage only (0.019 uA at ff_hot with CLK running). DATA stays high and VALID low, as the table below gives.
 
 | output | state in power-down |
 |---|---|
@@ -57,36 +57,42 @@ With PD high, the bias and the clock phases are off, every sequencer flip-flop i
 
 ## Performance
 
-Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signoff run signoff/hackle_int1.toml` beside it), made on 2026-12-25 by .ci/run on a clean clone of 3b645d8 with an empty HOME. Its verdict was SIGNOFF PASS for both configurations. Later commits changed documents, plots, one test's helper and the wording of a pending row, and .ci/run on a clean clone of 3459adf repeated every figure to the digit. A row's worst figure is over the corners it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The source column says what was simulated: "extracted" where the bench holds hackle_int1 as Magic's extraction of its layout, with each device's fingers merged back into one instance by layout/merge_fingers.py, and the other blocks as schematics with estimated wire loads, "schematic" where no drawn block is in the bench, and "model" where the figure comes from the real-number model with parameters from transistor runs at the same corner. signoff's own table says "met on the schematic" for every row of this configuration, including those whose benches hold the extracted int1.
+Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signoff run signoff/hackle_int1.toml` beside it), made on 2026-12-26 by .ci/run on a clean clone of ce50f31 with an empty HOME. Its verdict was SIGNOFF PASS for both configurations. Later commits changed documents and plots only. A row's worst figure is over the corners it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The source column says what was simulated: "extracted" where the bench holds hackle_int1 as Magic's extraction of its layout, with each device's fingers merged back into one instance by layout/merge_fingers.py, and the other blocks as schematics with estimated wire loads, "schematic" where no drawn block is in the bench, and "model" where the figure comes from the real-number model with parameters from transistor runs at the same corner. signoff's own table says "met on the schematic" for every row of this configuration, including those whose benches hold the extracted int1.
 
 | row | limit | worst figure | at | source | bench |
 |---|---|---|---|---|---|
-| function_tt: error at +0.25 of full scale, tt | at most 0.02 of full scale | 0.00096 | tt | extracted | convert |
-| function: error at +0.25 of full scale | at most 0.02 of full scale | 0.0019 | ff_hot | extracted | convert |
-| dc_transfer: error at -0.5, 0, +0.5, four mismatch samples | at most 0.02 of full scale | 0.0038 | ss_cold, -0.5, sample 4 | extracted | convert |
+| function_tt: error at +0.25 of full scale, tt | at most 0.02 of full scale | 0.0014 | tt | extracted | convert |
+| function: error at +0.25 of full scale | at most 0.02 of full scale | 0.0014 | tt, ff_hot | extracted | convert |
+| dc_transfer: error at -0.5, 0, +0.5, four mismatch samples | at most 0.02 of full scale | 0.0029 | ff_hot, +0.5, sample 3 | extracted | convert |
 | wakeup: PD release to VALID | at most 20 us | 19.53 us | tt | extracted | convert |
-| active_power | at most 0.55 mW | 0.210 mW | tt | extracted | convert |
-| powerdown_current | at most 1 uA | 0.016 uA | ff_hot | extracted | powerdown |
-| int1_pm_dm, int1_pm_cm: first integrator, ph2 | at least 55 deg | 84.5, 86.8 deg | ff_hot, ss_cold | extracted | int1_loop |
-| int2_pm_dm, int2_pm_cm: second integrator, ph2 | at least 45 deg | 88.9, 88.6 deg | ff_hot, ss_cold | schematic | int2_loop |
-| int1_pm_hold, int2_pm_hold: worst margin in ph1 | at least 45 deg | 79.2, 74.4 deg | ff_hot, ss_cold | extracted, schematic | int1_loop, int2_loop |
-| int1_loop_vx, int1_loop_cm: loop-bench operating point | at most 10 mV, 20 mV | 4.85 mV, 6.39 mV | ff_hot, ss_cold | extracted | int1_loop |
-| int2_loop_vx, int2_loop_cm: loop-bench operating point | at most 10 mV, 20 mV | 3.49 mV, 6.53 mV | ff_hot, ss_cold | schematic | int2_loop |
+| active_power | at most 0.55 mW | 0.328 mW | tt | extracted | convert |
+| powerdown_current | at most 1 uA | 0.019 uA | ff_hot | extracted | powerdown |
+| int1_pm_dm, int1_pm_cm: first integrator, ph2 | at least 55 deg | 76.5, 77.9 deg | ff_hot, ss_cold | extracted | int1_loop |
+| int2_pm_dm, int2_pm_cm: second integrator, ph2 | at least 45 deg | 88.2, 86.4 deg | ff_hot, ss_cold | schematic | int2_loop |
+| int1_pm_hold, int2_pm_hold: worst margin in ph1 | at least 55 and 45 deg | 72.6, 71.5 deg | tt, ss_cold | extracted, schematic | int1_loop, int2_loop |
+| int1_loop_vx, int1_loop_cm: loop-bench operating point | at most 10 mV, 20 mV | 4.85 mV, 6.69 mV | ff_hot | extracted | int1_loop |
+| int2_loop_vx, int2_loop_cm: loop-bench operating point | at most 10 mV, 20 mV | 3.49 mV, 3.18 mV | ff_hot, ss_cold | schematic | int2_loop |
 | bias_startup | at most 5 us | 0.042 us | ss_cold | schematic | bias_startup |
 | bounce: extra transitions, 150 mV rail bounce in the lock window, 10 mV overdrive | 0 | 0 | every corner | schematic | bounce |
 | single_threshold: missed reverse steps after the window | 0 | 0 | every corner | schematic | bounce |
 | lock_window | 25 to 150 ns | 36.0 to 120.2 ns | ff_hot, ss_cold | schematic | bounce |
 | phase_gap, phase_gap_21 | at least 2.5 ns | 3.14, 3.08 ns | ff_hot | schematic | clkgen |
-| sndr: -6 dBFS 1 kHz sine, 10 kHz band | at least 72 dB | 75.8 dB | ss_cold | model, noise estimated from .noise | model |
-| sndr_stretch (stretch) | at least 80 dB | 75.8 dB, missed at every corner | ss_cold | model, noise estimated from .noise | model |
-| ripple_stretch (stretch): largest in-band tone, 20 mVpp 5 kHz on VDDA | at most -66 dBFS | -83.9 dBFS | ss_cold | model | model |
-| model_agreement: DC transfer, model against transistors | at most 0.01 of full scale | 0.0019 | ff_hot, -0.5 | model and extracted | agreement |
+| sndr: -6 dBFS 1 kHz sine, 10 kHz band | at least 72 dB | 82.1 dB | ff_hot | model, noise estimated from .noise | model |
+| sndr_stretch (stretch), and the project's model_sndr | at least 80 dB | 82.1 dB, met at every corner | ff_hot | model, noise estimated from .noise | model |
+| sine_tone: largest in-band tone of that sine | at most -92 dBFS | -97.7 dBFS | tt | model | model |
+| ripple_stretch (stretch): largest in-band tone, 20 mVpp 5 kHz on VDDA | at most -66 dBFS | -98.7 dBFS | ff_hot | model | model |
+| model_agreement: DC transfer, model against transistors | at most 0.01 of full scale | 0.0019 | tt and ff_hot, -0.5 | model and extracted | agreement |
+| int1_pm_dm_budget, int1_pm_cm_budget | at least 65 deg | 76.5, 77.9 deg | ff_hot, ss_cold | extracted | int1_loop |
+| int1_slew: OTA1 return slew, largest step | at least 10.4 V/us | 12.5 V/us | ss_cold | extracted | model (model_step) |
+| int1_noise: OTA1 in-band noise, referred to its input | at most 10 uV | 8.7 uV | ff_hot | extracted, estimate from .noise | model (model_noise) |
+| int1_cm_release: int1 output common mode at reset release | within 5 mV of VCM | -3.5 mV | ss_cold | extracted | int_step |
+| power_budget, powerdown_budget | at most 0.35 mW, 0.1 uA | 0.328 mW, 0.019 uA | tt, ff_hot | extracted | convert, powerdown |
 | logic_bench: sequencer bench around the model | 0 failures | 0 of 4376 checks | | logic simulation | logic |
 | logic_reset: outputs unknown after PD | 0 | 0 of 20 | | logic simulation | logic |
 | flow_violations: routed sequencer | 0 | 0 | | OpenROAD flow | flow |
 | flow_setup_slack, flow_hold_slack: slow and fast, 5% derate | at least 0 ns | 309.47 ns, 0.211 ns | | OpenROAD flow | flow |
 
-The model's SNDR is 79.5 dB at tt and 78.8 dB at ff_hot. The planted faults were all caught in the same run: a dead start-up device fails bias_startup, an even DH chain fails single_threshold, a reset count of 15 fails logic_bench, and a DH delay capacitor of 708 fF in place of 74 fF stretches the window to 0.70, 1.13 and 0.46 us and fails sndr at ss_cold (66.1 dB), while tt (73.9 dB) and ff_hot (75.7 dB) still pass. In signoff/hackle_int1.toml the drawn cell passes the kit's KLayout DRC deck, Magic's full rules and LVS, and a Ci1 unit left out fails LVS.
+The model's SNDR is 83.0 dB at tt and 83.7 dB at ss_cold. The planted faults were all caught in the same run: a dead start-up device fails bias_startup, an even DH chain fails single_threshold, a reset count of 15 fails logic_bench, and a DH delay capacitor of 708 fF in place of 74 fF stretches the window to about 1.13 us at ss_cold and fails sndr there (66.3 dB), while the other two corners still pass (up to 76.2 dB). In signoff/hackle_int1.toml the drawn cell passes the kit's KLayout DRC deck, Magic's full rules and LVS, and a Ci1 unit left out fails LVS.
 
 Only hackle_int1 is drawn. The crossings that the specification's ranges allow and a 30-seed mismatch spread are recorded in doc/crossings.md, outside CI.
 
@@ -96,7 +102,7 @@ Only hackle_int1 is drawn. The crossings that the specification's ranges allow a
 
 | plot | from |
 |---|---|
-| doc/model_spectrum.png | the model at ss_cold, the corner of the lowest SNDR, from the model run of the sign-off run above (build/signoff/hackle/spec/model/ss_cold/sine.bits) |
+| doc/model_spectrum.png | the model at ff_hot, the corner of the lowest SNDR, from the model run of the sign-off run above (build/signoff/hackle/spec/model/ff_hot/sine.bits) |
 | doc/dc_transfer.png | error of the triangular mean from reset: transistor points from the nine agreement runs of the sign-off run above, and the model swept from -0.75 to +0.75 of full scale with the parameters that each corner's agreement run measured |
 | doc/wakeup.png | the convert run at tt, +0.25 of full scale, of the sign-off run above (extracted int1) |
 | doc/hackle_int1_layout.png | build/gds/hackle_int1.gds, drawn by layout/hackle_int1.py |
@@ -123,22 +129,22 @@ model/hackle_model.sv is a real-number SystemVerilog model of the analog core, r
 
 with a1 = 0.2, a2 = 0.5 and b2 = 0.2 from the capacitors of ip/, and alpha and gamma from each OTA's DC gain A (for int1, gamma1 = 1/(1 + (1 + a1)/A) and alpha1 = (1 + 1/A) gamma1). The input u holds the input, the int1 offset, the supply coupling times the VDDA deviation, and one Gaussian noise sample a clock. Each ph2 step first kicks the output the wrong way (the outputs follow the virtual grounds when ph2 closes), then slews back and settles as a loop of two poles with the measured crossover and margin. The quantizer reads v2 with its offset. It switches one decision delay after v2 crosses, a reversal that comes inside the lock window after a transition waits for the window to end, and the bit is lost when that decision comes after the DFF edge at the end of ph1.
 
-model/bench.py measures every parameter at its corner from transistor runs of the blocks (`signoff` gives it the corner's models and netlists, with hackle_int1 extracted and its fingers merged), then runs the model for 66560 samples with a -6 dBFS 1 kHz sine, and again with a 20 mVpp 5 kHz ripple on VDDA. The quantizer figures come from one fixed mismatch sample of model_quant.sp (seed 2), and the offsets and coupling from one of model_offset.sp (seed 13). At tt seed 13 puts the int1 offset at +1.2 sigma and the int2 offset at -2.2 sigma of the 30-seed spread in doc/crossings.md (doc/notes.md, Mismatch sample, says why the seeds differ). The noise is an estimate from .noise, because ngspice has no periodic noise analysis: kT/C noise sampled on Cs1 in ph1, the virtual-ground noise at the end of ph2, both taken as white samples a clock, and OTA1's in-band noise (mostly 1/f noise of its NMOS current sinks) referred to its input and spread as white noise of the same in-band power.
+model/bench.py measures every parameter at its corner from transistor runs of the blocks (`signoff` gives it the corner's models and netlists, with hackle_int1 extracted and its fingers merged), then runs the model for 66560 samples with a -6 dBFS 1 kHz sine, and again with a 20 mVpp 5 kHz ripple on VDDA. The quantizer figures come from one fixed mismatch sample of model_quant.sp (seed 2), and the offsets and coupling from one of model_offset.sp and model_coupling.sp, which draw the same int1 (seed 13). At tt seed 13 gives offsets of -0.11 mV (int1) and -6.9 mV (int2), against sigmas of 0.56 and 3.5 mV over the 30 seeds of doc/crossings.md, which are drawn on Magic's netlist one finger at a time (doc/notes.md, Mismatch sample, says why the draws differ). The noise is an estimate from .noise, because ngspice has no periodic noise analysis: kT/C noise sampled on Cs1 in ph1, the virtual-ground noise at the end of ph2, both taken as white samples a clock, and OTA1's in-band noise (mostly 1/f noise of its input pair) referred to its input and spread as white noise of the same in-band power.
 
 | parameter | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|
-| int1 loop crossover, margin | 12.9 MHz, 85.1 deg | 10.2 MHz, 87.3 deg | 16.8 MHz, 84.5 deg | int1_loop (extracted) |
-| int2 loop crossover, margin | 16.4 MHz, 89.3 deg | 17.3 MHz, 105.8 deg | 22.2 MHz, 88.9 deg | int2_loop |
-| OTA DC gain, int1 / int2 | 73.2 / 71.8 dB | 73.2 / 71.2 dB | 72.7 / 71.3 dB | the loops' plateau over the feedback factor |
-| kick, int1 / int2 (of the step) | 1.91 / 0.56 | 1.74 / 0.50 | 1.84 / 0.54 | model_step |
-| slew, int1 / int2 | 9.9 / 17.1 V/us | 5.2 / 9.5 V/us | 15.6 / 27.0 V/us | model_step |
+| int1 loop crossover, margin | 17.2 MHz, 76.9 deg | 13.9 MHz, 78.3 deg | 21.8 MHz, 76.5 deg | int1_loop (extracted) |
+| int2 loop crossover, margin | 16.6 MHz, 88.7 deg | 17.6 MHz, 104.8 deg | 22.3 MHz, 88.2 deg | int2_loop |
+| OTA DC gain, int1 / int2 | 71.4 / 74.2 dB | 71.2 / 73.2 dB | 71.2 / 74.1 dB | the loops' plateau over the feedback factor |
+| kick, int1 / int2 (of the step) | 1.04 / 0.56 | 1.00 / 0.49 | 0.94 / 0.54 | model_step |
+| slew, int1 / int2 | 19.9 / 17.1 V/us | 12.5 / 10.3 V/us | 29.9 / 26.8 V/us | model_step |
 | quantizer offset, delay, lock | 2.8 mV, 47.6 ns, 46.5 ns | 3.1 mV, 59.9 ns, 100.0 ns | 2.9 mV, 37.7 ns, 28.5 ns | model_quant, seed 2 |
-| int1 / int2 offset | 2.59 / -10.3 mV | 0.88 / -32.1 mV | 2.49 / -10.1 mV | model_offset, seed 13 |
-| supply coupling into int1 | 0.00025 FS/V | -0.0013 FS/V | 0.00016 FS/V | model_offset, 50 mV VDDA step in reset, seed 13 |
-| noise a clock, input-referred (estimate) | 330 uV | 301 uV | 355 uV | model_noise |
-| of which OTA1 in band | 25.8 uV | 24.0 uV | 27.3 uV | model_noise, 39 Hz to 10 kHz |
-| sndr_db / ripple tone | 79.5 dB / -96.6 dBFS | 75.8 dB / -83.9 dBFS | 78.8 dB / -98.7 dBFS | the model |
+| int1 / int2 offset | -0.11 / -6.9 mV | 1.36 / -24.7 mV | -0.10 / -6.8 mV | model_offset, seed 13 |
+| supply coupling into int1 | -0.00069 FS/V | -0.00064 FS/V | -0.00088 FS/V | model_coupling, VDDA stepped by -25 and +25 mV while integrating, seed 13 |
+| noise a clock, input-referred (estimate) | 156 uV | 137 uV | 175 uV | model_noise |
+| of which OTA1 in band | 8.0 uV | 7.5 uV | 8.7 uV | model_noise, 39 Hz to 10 kHz |
+| sndr_db / largest tone of the sine / ripple tone | 83.0 dB / -97.7 / -101.0 dBFS | 83.7 dB / -100.7 / -100.3 dBFS | 82.1 dB / -98.3 / -98.7 dBFS | the model |
 
-The model's lock figure is the hold-off that the model applies: the time from a decision to the earliest switch of a reversal, less one decision delay. It is measured from one reverse step held after a decision in a run of 6 us, so a stretched window is never cut off. It is defined differently from the bounce bench's lock_window and reads shorter than it. A margin above 89 degrees is taken as 89 (int2 at ss_cold). The coupling is set by mismatch and depends on the draw: seed 2 on Magic's netlist, one device a finger, gave 0.0189 FS/V at ss_cold, 44 times tt's, and seed 13 on the merged netlist gives -0.0013 FS/V, 5 times tt's. At ss_cold it also moved by 31% between a 0.5 ns and a 2 ns step limit in a scratch run (seed 2 on the merged netlist, -7.0 against -4.9 mV/V into int1), so it is sensitive to the run as well as to the draw, and model_offset.sp keeps its 0.5 ns limit. The reset switches are slow there, and whether part of that figure is reset still settling after the step was not checked. The model has no output clipping, so it holds only inside the range the loop uses.
+The model's lock figure is the hold-off that the model applies: the time from a decision to the earliest switch of a reversal, less one decision delay. It is measured from one reverse step held after a decision in a run of 6 us, so a stretched window is never cut off. It is defined differently from the bounce bench's lock_window and reads shorter than it. A margin above 89 degrees is taken as 89 (int2 at ss_cold). The coupling is int1's drift a clock under a VDDA step while it integrates, referred to its input, so the clocks, the switches and the bootstrap act on it. The ripple row reads the largest in-band tone outside the signal. The figure once came from int1's output in reset, which at ss_cold read the reset switch's slow clearing of switch charge rather than the supply coupling (doc/notes.md, Supply coupling read in reset). The model has no output clipping, so it holds only inside the range the loop uses.
 
 model/agreement.py converts a DC input from reset on transistors (the convert deck) and on the model with the gain, settling and threshold that it measures at the same corner, and compares the triangular means of 128 bits after VALID. The two agree within 0.0019 of full scale at every corner and input, about two steps of the mean.

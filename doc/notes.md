@@ -104,11 +104,24 @@ model/hackle_model.sv updates both integrators once a clock with the switched-ca
 
 **Mismatch sample.** The model bench first drew seed 7, which puts the int1 offset at 0.02 mV, 0.01 sigma from the mean, so it said nothing about offset. Seed 2 is used at every corner. model_offset.sp has the netlist order of int_offset.sp, so at tt it draws the same devices: int1 +2.40 mV (+1.1 sigma of the 30 seeds in doc/crossings.md), int2 -4.95 mV (-1.1 sigma). The quantizer threshold in model_quant.sp is -2.77 mV at tt, against -2.84 mV (+0.2 sigma) for the same seed in the bounce deck. Since the benches simulate int1 with its fingers merged (see Run times), each int1 device draws its mismatch once, with the kit's sigma for the whole device, in place of one draw a finger, so the same seed gives other draws. In scratch runs of model_offset.sp on the merged netlist at tt, seed 2 then put int1 at +0.68 mV and int2 at +0.51 mV (+0.3 and +0.1 sigma), which says little about offset. model_offset.sp now takes seed 13, the first of seeds 1 to 24 whose offsets at tt are at least those of the earlier sample with the same signs: int1 +2.59 mV (+1.2 sigma), int2 -10.3 mV (-2.2 sigma). The same draw gives +0.88 and -32.1 mV at ss_cold and +2.49 and -10.1 mV at ff_hot (the clean-clone run of 3b645d8). Over those 24 seeds the merged netlist gives int1 offsets with a sigma of 2.19 mV (2.24 mV over the 30 seeds of doc/crossings.md on Magic's netlist) and int2 offsets with 5.64 mV (4.62 mV). model_quant.sp holds only the quantizer, whose draws the merge does not change, and keeps seed 2, so its threshold, delay and lock are the same as before.
 
+**Supply coupling read in reset.** model_offset.sp used to take the coupling from int1's output in reset under a 50 mV VDDA step, which gave 0.0189 FS/V at ss_cold against 0.00043 FS/V at tt, 44 times as much, on Magic's netlist of the former int1 with seed 2. At ss_cold the reset gate, with rst at 1.62 V, is 96 kohm with both ends at 0.9 V and 250 kohm at 0.93 V, where the virtual grounds sit in a reset ph2, against 0.2 kohm at tt, so Ci1 discharges with a time constant of one to three clocks. The switch edges of each reset clock leave a differential charge on Ci1 that this switch cannot clear, and at the end of a reset ph2 at ss_cold int1's output held 1.8 mV of it beside the OTA's 2.7 mV offset (seed 13, merged netlist). The step moved that balance of edge charge against a slow switch, not the OTA, and on Magic's netlist the read was still creeping by 20 uV a clock eight clocks after the step. How finely the edges are resolved also moves the balance, which is why the ss_cold figure moved by 31% with the step limit (Run times), and seed 13 read -1.05 mV/V at a 0.5 ns limit and -4.52 mV/V at 2 ns. At tt the reset switch settles each phase within nanoseconds, and the reset read moved only with the OTA's own offset. The offset that model_offset.sp still reads in reset at ss_cold has the same weakness (0.88 mV on the former int1, of which 1.8 mV of edge charge subtracts from a 2.7 mV offset), which this entry leaves as it is.
+
+**Supply coupling while integrating.** benches/model_coupling.sp measures the coupling with int1 converting, so the clocks, the top-plate and DAC switches and the bootstrapped input switch all act on it. The input is zero and the bit alternates, as in model_step.sp, and the deck drives the phases and the bit from VDDA, as hackle_clkgen and the quantizer's DFF do. The bias, int1 and int2 sit on the same VDDA, as in the product. Two transients in the one deck step VDDA by -25 mV and by +25 mV in ph1 of clock 28, when the virtual grounds are within 40 mV of VREFP, and int1 is read at the end of ph2 of clocks 42 to 53 in both. The difference between the runs grows by a1 times the input-referred change each clock, so characterise.py divides its slope by a1, the 0.8 V full scale and the 50 mV between the runs. model_coupling.sp places int1 after the bias as model_offset.sp does, so seed 13 draws the same int1 devices. These runs on the former int1 set the deck's shape:
+
+- The step kicks the common mode of the virtual grounds by 3.5 to 5.8 mV, which walks back as the virtual grounds do after reset, so the slope takes about 14 clocks to settle and the reads start there. At ss_cold clocks 54 to 71 still read 5% more than clocks 42 to 53.
+- Each bit integrates the step differently (+22 and -31 uV a clock for 50 mV at ss_cold), so the slope is fitted to the means of pairs of clocks.
+- The step also leaves a lasting jump on int1's output of 1.5 to 2.1 mV/V, printed as jump1_mv_v. Referred to the input it is (1 - z^-1)/a1 times that, which at 5 kHz is 15% to 22% of the per-clock term and in quadrature with it, so the model leaves it out.
+- The coupling bends with the supply at ss_cold (-0.091 mV/V a clock for a +50 mV step alone, -0.127 for -50 mV), so the two runs sit either side of the corner's supply.
+- At ngspice's default reltol the charge on the floating virtual grounds and CMFB capacitors wandered by 1 to 3 mV between the runs at tt, and the slope moved by up to 20%. The deck sets reltol to 1e-4.
+- Against a 1 ns step limit, the deck's 2 ns limit reads 1.3%, 0.9% and 10% high at tt, ss_cold and ff_hot.
+
+On the former int1 most of the coupling came from its extracted layout: without mismatch the deck read -0.131 and -0.156 mV/V a clock at tt and ss_cold on the merged netlist, against -0.005 on the schematic at tt. It gave -0.00059, -0.00074 and -0.00095 FS/V at tt, ss_cold and ff_hot with a stand-in for int2, against +0.00025, -0.0013 and +0.00016 FS/V from the reset read, and the SNDR did not move. With the redesigned int1 and int2 in place, the clean-clone run of ce50f31 gives -0.00069, -0.00064 and -0.00088 FS/V, and the ripple row -101.0, -100.3 and -98.7 dBFS. model_coupling.sp takes 71 to 74 s a corner with int2 in place, model_offset.sp stops after its reset read at 6.3 us, and the model bench takes up to 142 s a corner, against 72 to 77 s before.
+
 **Delay-capacitor fault by corner.** With tests/faults/dh_delay_cap.patch applied to a copy of the project, `signoff sim` of the model bench at each corner gave a window of 697 ns and 73.6 dB at tt, 1128 ns and 65.1 dB at ss_cold, and 465 ns and 75.1 dB at ff_hot. The whole sign-off run of the fault, after the noise deck took its bootstrap ties, gave the same windows with 74.1, 65.1 and 75.1 dB. Only ss_cold catches the fault, as the design review expected. With nominal parameters the model already loses bits at a 500 ns window: a decision that the lock pushes late into one period delays the next one too, so the limit is below the 0.7 us that one isolated reversal allows.
 
 **SNDR script reference.** The test of tools/sndr.py checks the SQNR of the ideal loop against the in-band power of its quantization error shaped by (1 - z^-1)^2. That transfer belongs to the error e = y - v2/(a1 a2), not to e = y - v2, and the reference reads it through a Hann window, because an unwindowed spectrum misread the in-band error by up to 1 dB at 1 kHz. The script reads 84.0 dB for the ideal loop from reset over 66560 samples, where the plan gave 84.8 dB. A record ten times longer reads 85.3 dB.
 
-**int1's steps on transistors against the model.** `make step-check` (outside CI) runs int_step and the model bench at each corner with `signoff sim` on the merged extraction, then model/step_check.py feeds the model's own ph2 trajectory (model/trajectory_tb.sv calls the trajectory function of hackle_model.sv) with the parameters that the model bench measured at the same corner, from the start and end values of each transistor step. It compares how far int1's output still moves over the last 55 ns of ph2. The run of this design gave:
+**int1's steps on transistors against the model.** `make step-check` (outside CI) runs int_step and the model bench at each corner with `signoff sim` on the merged extraction, then model/step_check.py feeds the model's own ph2 trajectory (model/trajectory_tb.sv calls the trajectory function of hackle_model.sv) with the parameters that the model bench measured at the same corner, from the start and end values of each transistor step. It compares how far int1's output still moves over the last 55 ns of ph2. The run on the tree of 93c8615 gave:
 
 | corner | step | size (mV) | transistors, last 55 ns (mV) | model, last 55 ns (mV) | model short at the end (mV) | difference (mV) |
 |---|---|---|---|---|---|---|
@@ -222,6 +235,10 @@ Figures before and after, from the two clean-clone runs. The rows on the three n
 | dh_delay_cap: sndr at tt / ss_cold / ff_hot | 74.1 / 65.1 / 75.1 dB | 73.9 / 66.1 / 75.7 dB | caught at ss_cold both times |
 
 The SNDR moves by up to 0.56 dB. Running the model with the earlier parameters and only the step figures taken from the new run gives 79.4, 75.8 and 79.1 dB, and with only the offsets and coupling taken, 79.0, 76.1 and 78.8 dB. That is no trend in the figures: the SNDR of one 66 560-sample record moves by as much for any small change. Scaling kick1 alone by 1.0001 or 0.9999 moved it from 78.91 to 78.82 and 79.30 dB at tt, and four other noise seeds spread it over 0.88 dB at tt and 0.96 dB at ss_cold.
+
+**CI with the redesigned integrators.** .ci/run on a clean clone of ce50f31, in a folder whose path holds capital letters, with an empty HOME, on this machine's 8 CPUs with nothing else running: 24 min 20 s and 155.9 CPU-minutes of user time (make test 1458 s: spec step of hackle.toml 1168 s, its faults 275 s), with SIGNOFF PASS for both configurations and every fault caught. Against the 21 min 15 s and 140.0 CPU-minutes of 3b645d8, the model bench doubled (model_coupling.sp with int2 in place, about 72 s a corner), and dh_delay_cap, which reruns it at three corners two at a time after the spec step, took 275 s in place of 144 s. The conversions took 103.2 run-minutes against 97.1 (the longest 167 s against 161 s), and the project's row on the common mode at reset release added one int_step run (135 s). Run-minutes per bench are in the README.
+
+**Compiled logic in our own decks.** model/agreement.py wrote the compiled sequencer's absolute path into its own conversion deck through $ROOT. ngspice lowercases the path in a d_cosim model's sim_args, so in a clone under a folder with capital letters vvp could not open the file, eight agreement runs failed and the ninth hung in the co-simulation shim until the bench's limit. signoff's own decks were not affected, because it copies the compiled logic into each run folder under a relative name. model/characterise.py now does the same for every deck it assembles, and a missing file stops the bench at once with a message that names `make rtl` (tests/test_model.py). The clean-clone run above was made under /tmp/ci/Clean_Clone.
 
 ## Open points
 
