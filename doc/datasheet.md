@@ -96,6 +96,24 @@ The model's SNDR is 83.0 dB at tt and 83.7 dB at ss_cold. The planted faults wer
 
 Only hackle_int1 is drawn. The crossings that the specification's ranges allow and a 30-seed mismatch spread are recorded in doc/crossings.md, outside CI.
 
+### The first integrator before and after its redesign
+
+The first integrator was redesigned for margin at the cold corner and for noise (doc/notes.md, Integrators). Before is commit 6e2c5b5 on its merged extraction, from `signoff sim` runs of the model, int1_loop and int_step benches at each corner in a copy of that tree, with the power and power-down figures of the clean-clone run of 3b645d8, whose circuits are the same. After is the sign-off run above. The noise is an estimate from .noise.
+
+| figure | corner | before | after |
+|---|---|---|---|
+| OTA1 slew, model_step | tt / ss_cold / ff_hot | 9.9 / 5.2 / 15.6 V/us | 19.9 / 12.5 / 29.9 V/us |
+| int1 kick when ph2 closes, of the step | tt / ss_cold / ff_hot | 1.91 / 1.74 / 1.84 | 1.04 / 1.00 / 0.94 |
+| OTA1 in-band noise, 39 Hz to 10 kHz (.noise, estimate) | tt / ss_cold / ff_hot | 25.8 / 24.0 / 27.3 uV | 8.0 / 7.5 / 8.7 uV |
+| model SNDR, -6 dBFS 1 kHz | tt / ss_cold / ff_hot | 79.5 / 75.8 / 78.8 dB | 83.0 / 83.7 / 82.1 dB |
+| largest in-band tone of that sine, model | tt / ss_cold / ff_hot | -97.8 / -83.9 / -94.6 dBFS | -97.7 / -100.7 / -98.3 dBFS |
+| int1 differential margin, ph2 | tt / ss_cold / ff_hot | 85.1 / 87.3 / 84.5 deg | 76.9 / 78.3 / 76.5 deg |
+| int1 common-mode margin, ph2 | tt / ss_cold / ff_hot | 94.2 / 86.8 / 94.3 deg | 83.3 / 77.9 / 83.6 deg |
+| int1 worst margin, ph1 | tt / ss_cold / ff_hot | 79.3 / 83.3 / 79.2 deg | 72.6 / 73.8 / 72.8 deg |
+| int1 output common mode at reset release (int_step) | ss_cold | +5.9 mV | -3.5 mV |
+| active power | tt | 0.210 mW | 0.328 mW |
+| power-down current | ff_hot | 0.016 uA | 0.019 uA |
+
 ## Plots
 
 `make plots` draws every plot with tools/plots.py and layout/picture.py from the run folders of the last whole `make signoff`. The bounce-margin plot is drawn by its own record.
