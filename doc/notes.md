@@ -67,9 +67,11 @@ Half the tail on cmc puts 100 um2 of gate on that node, against the 20 um2 of th
 
 The operating point leaves the CMFB capacitors at an arbitrary charge. Here it left the outputs 654 mV high, which the loop takes three clocks to leave, and from there the error halves each clock.
 
-**The extracted int1 moved the common mode at reset release.** The first extraction of the new cell put the output common mode at reset release 6.7 mV from VCM at tt and 5.0 mV at ss_cold (int_step), against 0.6 and -1.8 mV on the schematic with estimated loads. Two couplings did it, found by removing parasitic capacitors from a copy of the merged netlist. The cmc track ran beside ph2 in the CMFB row's channel (14.7 fF), and crp_c ran beside outp (4.5 fF), which carried the output common mode of each ph1 into the refresh. layout/hackle_int1.py now puts the CMFB's own nodes (cmc, crp_c, crn_c) first in each channel, each between two quiet nets (vssa, ibias, vcm, vdda), and cmc first among the spines. int_step then gives -2.4 mV at tt and -3.5 mV at ss_cold.
+**The extracted int1 moved the common mode at reset release.** The first extraction of the new cell put the output common mode at reset release 6.7 mV from VCM at tt and 5.0 mV at ss_cold (int_step), against 0.6 and -1.8 mV on the schematic with estimated loads. Two couplings did it, found by removing parasitic capacitors from a copy of the merged netlist. The cmc track ran beside ph2 in the CMFB row's channel (14.7 fF), and crp_c ran beside outp (4.5 fF), which carried the output common mode of each ph1 into the refresh. layout/hackle_int1.py now puts the CMFB's own nodes (cmc, crp_c, crn_c) first in each channel, each between two quiet nets (vssa, ibias, vcm, vdda), and cmc first among the spines. `signoff sim` of int_step on the merged extraction then gave -2.4 mV at tt and -3.5 mV at ss_cold, and the clean-clone run of ce50f31 repeats the ss_cold figure.
 
 **Latch-up distance in the new sinks.** Magic's LU.2 flagged 18 places in the sink row, whose fingers were 15 um tall, so their far edge lay more than 15 um from the tap rail below the row. The sinks and the vbn diode now use 12.5 um fingers (125/6), at 20% more current a square, which the headroom allows.
+
+**The crossing run stopped on a unit check.** The first `make crossings` with int1_fs_settle held at 1 mV failed that row at one corner, because signoff took the 0.0128 mV that int_step printed for a figure that had lost its unit prefix. The row was right, and the int_step bench of crossings/hackle_crossings.toml now lists int1_fs_settle_mv under as_printed, as the loop benches do for vx_err_mv. The whole crossing run was then repeated, and doc/crossings.md comes from that run.
 
 **int2 output common mode with mismatch.** The int2 sinks carry the top PMOS current less the pair current. An error in the vbp mirrors (xmbp_n at 2/1, xmbp_p at 4/1) therefore reached them at twice its size, and the SC-CMFB moved cmc, and the outputs with it, by up to 28 mV over 30 seeds at tt. Every int2 mirror is now twice as long at the same W/L (NMOS fingers of 2/2 from the pin diode to the sinks, PMOS fingers of 8/2 in xmbp_p and xmtop), and the vbp branch runs at 4 uA, which costs 2.2 uA at tt. In `signoff run` of a copy of crossings/hackle_mismatch.toml that held only int_offset, with the old int1, the common mode over the same 30 seeds went from -18.6..+28.2 mV (sigma 12.4 mV) to -10.6..+6.4 mV (sigma 4.1 mV), while the int2_loop margins dropped by less than 3 degrees and the int_step figures moved by at most 0.12 mV. `make mismatch` with both new integrators is in doc/crossings.md.
 
@@ -139,7 +141,7 @@ The largest difference is 2.05 mV, at ss_cold on the first step after reset with
 
 **Noise above the plan.** .noise in the ph2 state puts OTA1's in-band noise, referred to its input, at 24 to 27 uV over 39 Hz to 10 kHz, against the 8 to 11 uV that the plan gave the input pair's flicker noise alone. The per-clock white terms are 70 to 99 uV sampled on Cs1 in ph1 and 110 to 146 uV on the virtual grounds at the end of ph2. The model gives 76.1 to 79.1 dB against the 72 dB row and misses the 80 dB stretch row. A per-device summary of the same .noise run on the int1 schematic at tt (24.7 uV in all) puts 14.8 uV in each NMOS current sink (xmsink_p and xmsink_n, 10/1), 7.5 uV in each input device (100/1) and 5.4 uV in each top PMOS source. The sinks were sized for current and headroom, not for 1/f noise, so larger sinks are the way to the stretch row. That changes the drawn cell and was not done here. The redesigned OTA1 (Integrators) answers it.
 
-**OTA1 noise before and after.** A per-device summary of the ph2 .noise run of model_noise.sp (ngspice's summary points), referred to OTA1's input as that deck refers it, on the merged extraction of each int1:
+**OTA1 noise before and after.** A per-device summary of the ph2 .noise run of model_noise.sp (ngspice's summary points), referred to OTA1's input as that deck refers it, on the merged extraction of each int1, in `signoff sim` runs of a copy of the deck with the summary added (6e2c5b5, and the layout of 8ab0271, whose totals the clean-clone run of ce50f31 repeats to the digit):
 
 | device | 6e2c5b5, tt | this design, tt | this design, ss_cold | this design, ff_hot |
 |---|---|---|---|---|
