@@ -3,18 +3,22 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hackle.toml
-RTL := rtl/hackle_seq.sv rtl/hackle_seq_cosim.sv
+RTL := rtl/hackle_seq.sv rtl/hackle_dec.sv rtl/hackle_digital.sv rtl/hackle_digital_cosim.sv
+PDK_ROOT ?= /opt/pdk
+# the kit's own models of its cells, for the decimator's clock gate
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_CELLS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 .PHONY: all rtl convert test pytest signoff pending crossings mismatch clean
 .PHONY: layout merged plots lock-case logic flow model bounce-margin step-check
 
 all: convert
 
-rtl: build/rtl/hackle_seq.vvp
+rtl: build/rtl/hackle_digital.vvp
 
-build/rtl/hackle_seq.vvp: $(RTL)
+build/rtl/hackle_digital.vvp: $(RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s hackle_digital_cosim -o $@ $(KIT_CELLS) $(RTL)
 
 # hackle_int1 drawn from layers
 layout: build/gds/hackle_int1.gds

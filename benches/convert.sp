@@ -44,7 +44,21 @@ rclk clk_b clk 1k
 vpd_src pd_b 0 pwl(0 0 {t_ramp} {vddd} {t_release} {vddd} {t_release + 1n} 0)
 rpd pd_b pd 1k
 
-xdut vdda vssa vddd vssd clk pd vinp vinn vrefp vrefn vcm data valid hackle
+* SEL held at 2 (temperature) through power-down, away from the sequencer's
+* reset value, so that the release must not count as a channel change
+vsel1_src sel1_b 0 pwl(0 0 {t_ramp} {vddd})
+rsel1 sel1_b sel1 1k
+vsel0_src sel0_b 0 0
+rsel0 sel0_b sel0 1k
+vscan_src scan_b 0 0
+rscan scan_b scan 1k
+vosr_src osr_b 0 0
+rosr osr_b osr 1k
+
+xdut vdda vssa vddd vssd clk pd vinp vinn vrefp vrefn vcm sel1 sel0 scan osr data valid
++ word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
++ word1 word0 word_valid ch1 ch0 ovr hackle
+.include $ROOT/benches/digital_loads.inc
 cdata data 0 20f
 cvalid valid 0 20f
 
