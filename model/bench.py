@@ -1,16 +1,25 @@
 #!/usr/bin/env python3
-"""Model bench: block runs at this corner, then the model's SNDR and tones."""
+"""Model bench: block runs at this corner, then the model's SNDR and tones, and its words."""
 
 import pathlib
 import sys
 
+import numpy as np
+
 import characterise as blocks
 
 sys.path.insert(0, str(blocks.ROOT / "tools"))
+import dec_response  # noqa: E402
 import sndr  # noqa: E402
 
-SINE = ("+amplitude_fs=0.5", "+frequency_hz=1000", "+count=66560")
-RIPPLE = SINE + ("+ripple_v=0.01", "+ripple_hz=5000")
+# 66560 bits hold 26 periods of 1 kHz. A decimator's first word takes 3R bits,
+# so the sine run goes on for 2 x 256 bits more, and both R then give words over
+# the same 26 periods (520 at R = 128, 260 at R = 256). The bitstream's SNDR
+# still comes from the first 66560 bits.
+RECORD = 66560
+TAIL = 2 * max(dec_response.RATIOS)
+SINE = ("+amplitude_fs=0.5", "+frequency_hz=1000")
+RIPPLE = SINE + (f"+count={RECORD}", "+ripple_v=0.01", "+ripple_hz=5000")
 
 
 def main():
@@ -35,10 +44,23 @@ def main():
         print(f"quantizer_mismatch_seed = {blocks.QUANTIZER_SEED}")
         print(f"integrator_mismatch_seed = {blocks.INTEGRATOR_SEED}")
 
-        sine = sndr.analyse(sndr.read_stream(blocks.model_run(folder, parameters, "sine", SINE)))
+        record = blocks.model_run(folder, parameters, "sine", SINE + (f"+count={RECORD + TAIL}",))
+        bits = sndr.read_stream(record)
+        sine = sndr.analyse(bits[:RECORD])
         ripple = sndr.analyse(sndr.read_stream(blocks.model_run(folder, parameters, "ripple",
                                                                 RIPPLE)))
-    except (blocks.RunError, sndr.BitstreamError, OSError) as error:
+
+        # the same bits through the RTL decimator at both R
+        decimated = dec_response.simulate(record, folder, len(bits))
+        dec_response.compare(bits, decimated)
+        words = {}
+        for ratio in dec_response.RATIOS:
+            kept = decimated.words[ratio][:RECORD // ratio]
+            if len(kept) != RECORD // ratio:
+                raise dec_response.SimulationError(f"R = {ratio}: {len(kept)} words, "
+                                                   f"not {RECORD // ratio}")
+            words[ratio] = sndr.measure(np.array(kept) / 32768, osr=1)
+    except (blocks.RunError, sndr.BitstreamError, dec_response.SimulationError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
@@ -46,6 +68,9 @@ def main():
     print(f"signal_dbfs = {sine.signal_dbfs:.3f}")
     print(f"sine_tone_dbfs = {sine.tone_dbfs:.3f}")
     print(f"ripple_tone_dbfs = {ripple.tone_dbfs:.3f}")
+    print(f"word_sndr_db = {words[128].sndr_db:.3f}")
+    print(f"word_sndr_256_db = {words[256].sndr_db:.3f}")
+    print(f"word_gain_db = {words[128].sndr_db - sine.sndr_db:.3f}")
     return 0
 
 

@@ -17,7 +17,23 @@ module hackle_model_tb;
   integer count = 66560;
   string path = "bits.txt";
 
-  hackle_seq sequencer (.clk, .pd, .bias_en, .clk_en, .int_rst, .valid);
+  // one channel at R = 128, and no decimator
+  hackle_seq sequencer (
+      .clk,
+      .pd,
+      .sel_in(2'b00),
+      .scan_in(1'b0),
+      .osr_in(1'b0),
+      .word_valid(1'b0),
+      .bias_en,
+      .clk_en,
+      .int_rst,
+      .valid,
+      .sel(),
+      .ch(),
+      .osr(),
+      .clear()
+  );
   hackle_model modulator (.clk, .bias_en, .clk_en, .int_rst, .vin_fs, .vdda_ripple, .data);
 
   always #(PERIOD_NS / 2.0) clk = !clk;

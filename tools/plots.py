@@ -17,6 +17,7 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
+import dec_response  # noqa: E402
 import mean_code  # noqa: E402
 import sndr  # noqa: E402
 
@@ -37,7 +38,8 @@ def figures(log):
 def spectrum(runs, out):
     """Model output spectrum at -6 dBFS at the corner with the lowest SNDR."""
     worst = min(CORNERS, key=lambda corner: figures(runs / "model" / corner / "command.log")["sndr_db"])
-    bits = np.asarray(sndr.read_stream(runs / "model" / worst / "sine.bits"), dtype=float)
+    # the record runs on for the decimators; the spectrum is the bench's 66560 bits
+    bits = np.asarray(sndr.read_stream(runs / "model" / worst / "sine.bits")[:66560], dtype=float)
     result = sndr.analyse(bits)
     levels = 2 * bits - 1
     window = sndr.blackman_harris(len(levels))
@@ -136,6 +138,7 @@ def main():
     spectrum(runs, ROOT / "doc/model_spectrum.png")
     transfer(runs, ROOT / "doc/dc_transfer.png")
     wakeup(runs, ROOT / "doc/wakeup.png")
+    dec_response.draw(ROOT / "doc/decimator_response.png")
     return 0
 
 
