@@ -4,11 +4,12 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it
 and saw only the requirements and the plan. Each finding below came with a
 case worked by hand or in a short script from the kit's model parameters. A
-second review of the plan added case S1, and a review of the layout and model
-plans, made once the modulator worked at three corners, added L1 to L5, and a
-review of the plans for margin and for the next drawings added M1 to M5. The
-last column names the run that now covers each case, or says plainly that the
-part is not built yet.
+second review of the plan added case S1. A review of the layout and model
+plans, made once the modulator worked at three corners, added L1 to L5, a
+review of the plans for margin and for the next drawings added M1 to M5, and
+a review of the plan for the decimator, the multiplexer and scanning added N1
+to N5. The last column names the run that now covers each case, or says
+plainly that the part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -246,6 +247,65 @@ part is not built yet.
        in the drawn cell.
      - Concerns cells not drawn yet. dh_even_chain and dh_delay_cap still
        patch the quantizer's schematic, which is not drawn.
+   * - N1
+     - The word deck ends before the first word. At tt with convert's timing
+       (2 us ramp, release at 3 us) VALID rises at 22.5 us and the first
+       word 384 clocks later, at about 172.5 us, so a 170 us deck prints no
+       word and word_tt cannot run.
+     - serious
+     - benches/word.sp runs to 180 us, and its measure of the first
+       WORD_VALID fails the run when no word came.
+     - word bench, rows word_tt, word_tt_exact and word_tt_channel.
+   * - N2
+     - Moving int1's input switches into the multiplexer breaks what is
+       signed off. model_noise.sp ties the bootstrap nodes inside int1, four
+       benches drive inp through 1 kOhm, which on a bare Cs1 plate would
+       fight the DAC switches, and the drawn int1 would no longer match its
+       layout.
+     - serious
+     - hackle_int1 stays as signed off. The multiplexer is a bank of
+       bootstrapped switches in front of it, in series with int1's own
+       switch, and the series on-resistance is held to 1 kOhm at every
+       crossing.
+     - Not built yet: the multiplexer stands in signoff/pending. The
+       decimator and sequencer leave hackle_int1, its drawing and its
+       configuration as they were.
+   * - N3
+     - A release with SEL away from its reset value restarts the wake-up.
+       With SEL = 2 held through PD the synchronised SEL differs from the
+       cleared channel, counts as a change, and VALID comes on the 51st or
+       52nd clock, against the 20 us row.
+     - serious
+     - SEL, SCAN and OSR pass two flops held clear in PD and load as the
+       starting state on the edge where bias_en rises, and the change
+       detector is armed only from then on.
+     - logic_bench, scenario 1 (all 16 values of SEL, SCAN and OSR held
+       through PD, VALID on the 50th clock each time), and convert, which
+       holds SEL = 2 through PD for the wakeup row at every corner.
+   * - N4
+     - A decimator cleared only on a clock edge leaves unknowns in
+       power-down. The reset test reads the outputs 1 ns after PD rises, and
+       three of its cases never clock again. In silicon WORD_VALID could stay
+       high through PD, and about 200 flops clocking in PD would draw about
+       20 uW on VDDD.
+     - serious
+     - hackle_dec clears every register at once on pd. clear stays
+       synchronous. The decimator's clock stops through the kit's clock gate
+       while pd is high and from the second edge that sees clear high.
+     - logic_reset (every output of hackle_digital in five clocking cases),
+       logic_bench scenario 5 (PD mid-scan), and the flow's leakage figures.
+   * - N5
+     - The CI estimate left out the multiplexer in every conversion. Eight
+       bootstraps and their gating add about 110 instances to the 330 of a
+       conversion, about 30 CPU-minutes over convert and agreement, and the
+       new decks add about 25, about 195 CPU-minutes against 175.
+     - serious
+     - The multiplexer step is costed at about 55 CPU-minutes and finds its
+       savings before it lands, with no row, corner, sample or fault
+       dropped. convert takes its channel from its input.
+     - Not built yet: the multiplexer stands in signoff/pending. The CI
+       duration and CPU-minutes of the decimator step are in doc/notes.md
+       (Run times) as the figures before the multiplexer.
 
 Cases from verification
 -----------------------

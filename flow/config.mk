@@ -1,11 +1,13 @@
-# hackle_seq on sky130hd, stock OpenROAD-flow-scripts
+# hackle_digital on sky130hd, stock OpenROAD-flow-scripts
 FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 SKY130HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = hackle_seq
+export DESIGN_NAME = hackle_digital
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(FLOW_DIR)../rtl/hackle_seq.sv
+export VERILOG_FILES = $(FLOW_DIR)../rtl/hackle_seq.sv \
+                       $(FLOW_DIR)../rtl/hackle_dec.sv \
+                       $(FLOW_DIR)../rtl/hackle_digital.sv
 export SDC_FILE = $(FLOW_DIR)constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -16,7 +18,8 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# floorplan
-export DIE_AREA = 0 0 80 80
-export CORE_AREA = 10 10 70 70
-export PLACE_DENSITY = 0.4
+# About 210 flops and 14000 um^2 of cells after synthesis, so the core is
+# filled to about 60% and the die stays under the 0.04 mm^2 budget.
+export DIE_AREA = 0 0 180 180
+export CORE_AREA = 10 10 170 170
+export PLACE_DENSITY = 0.6

@@ -14,6 +14,14 @@ Each entry is a failure met while designing, with its cause and its fix, followe
 
 **Flow corners.** The flow times slow at ss_n40C_1v60 and fast at ff_n40C_1v95. The fast library at -40 C leaves less hold slack than the one at 100 C (0.211 against 0.225 ns), and the slow library's 1.60 V lies below the macro's 1.62 V floor.
 
+## Decimator and channel sequencer
+
+**The word bench could not reach its record.** tools/sinc3.py, the word bench's post script, read word_bits.txt from the folder it was started in. signoff starts a post script in the project's root, while benches/word.sp writes its record in the run folder, so the exact check would have failed on a missing file. The script now reads $SIGNOFF_DIR/word_bits.txt when no file is given, as tools/mean_code.py does, and tests/test_sinc3.py covers both.
+
+**The planted reset fault stopped applying.** tests/faults/reset_count.patch carried the context of the old sequencer's port list, which the channel inputs changed, so patch applied it only with fuzz. Both sequencer and decimator patches are now regenerated from the files they patch.
+
+**Two holes in the first logic bench.** A copy of the sequencer that took SEL as a channel change while SCAN was high passed the first cut of the bench, and so did a copy whose OVR limit was off by one. The bench now changes SEL during a scan, where no restart may follow, and feeds four streams whose first words are exactly +-15728 and +-15729. Both copies now fail it. These were runs of the bench on scratch copies of the RTL, which the project does not keep.
+
 ## Bias
 
 **Bias PMOS headroom.** The first PMOS (16/4) needed 1.22 V of source-gate voltage at tt, which would have left about 0.27 V for the four-unit NMOS and the resistor at ss_cold. We doubled the width to 32/4 before the first ss_cold run.
