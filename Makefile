@@ -53,7 +53,7 @@ flow:
 model: merged
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
-# main job: one conversion of +0.25 of full scale at tt
+# main job: one conversion of +0.25 of full scale at tt, to its first word
 convert: rtl merged
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 0
 

@@ -4,6 +4,7 @@ hackle convert: power-up, wake-up and a DC conversion on transistors
 .include $ROOT/ip/hackle.spice
 .csparam vin_fs={vin_fs}
 .csparam vdd={vdd}
+.csparam vddd={vddd}
 
 .param period=390.625n
 .param t_ramp=2u
@@ -65,14 +66,23 @@ cvalid valid 0 20f
 .save v(data) v(valid) v(clk) i(vdda_src) v(xdut.int_rst) v(xdut.xcore.v1p) v(xdut.xcore.v1n)
 + v(pd) v(xdut.bias_en)
 + v(xdut.xcore.v2p) v(xdut.xcore.v2n)
++ v(word_valid) v(word15) v(word14) v(word13) v(word12) v(word11) v(word10) v(word9) v(word8)
++ v(word7) v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0) v(ch1) v(ch0) v(ovr)
 * XSPICE bridges cut the truncation-error tolerance to 1, which more than
 * doubles the run time; the analog default of 7 gave the same wake-up time
 * and power to four digits at tt. KLU takes a further 25% off against Sparse.
 .option xtrtol=7 klu
-.tran 5n 73.2u
 
+* The run at tt and +0.25 of full scale, which the function_tt row reads, goes
+* on to the decimator's first word, 3R = 384 clocks after VALID and about
+* 172.5 us into the deck. The other runs end once their 128 bits are read.
 .control
-run
+let word_run = (vin_fs = 0.25) & (vdd = 1.8)
+if word_run
+  tran 5n 180u
+else
+  tran 5n 73.2u
+end
 
 * wake-up
 meas tran t_valid when v(valid)={vdd/2} rise=1
@@ -128,6 +138,68 @@ echo "v2_peak_fs = $&v2_peak"
 echo "# hackle convert bitstream, 128 bits after VALID" > bits.txt
 echo "# vin_fs $&vin_fs" >> bits.txt
 echo $&bits >> bits.txt
+
+* the first word; the measure fails, and the run with it, when no word came
+if word_run
+meas tran t_word when v(word_valid)={vdd/2} rise=1
+let word_us = (t_word - t_release)*1e6
+echo "word_us = $&word_us"
+
+* WORD read 100 ns after the strobe, two's complement
+let t_read = t_word + 100n
+meas tran level0 find v(word0) at=$&t_read
+meas tran level1 find v(word1) at=$&t_read
+meas tran level2 find v(word2) at=$&t_read
+meas tran level3 find v(word3) at=$&t_read
+meas tran level4 find v(word4) at=$&t_read
+meas tran level5 find v(word5) at=$&t_read
+meas tran level6 find v(word6) at=$&t_read
+meas tran level7 find v(word7) at=$&t_read
+meas tran level8 find v(word8) at=$&t_read
+meas tran level9 find v(word9) at=$&t_read
+meas tran level10 find v(word10) at=$&t_read
+meas tran level11 find v(word11) at=$&t_read
+meas tran level12 find v(word12) at=$&t_read
+meas tran level13 find v(word13) at=$&t_read
+meas tran level14 find v(word14) at=$&t_read
+meas tran level15 find v(word15) at=$&t_read
+let code = 1*(level0 gt vddd/2) + 2*(level1 gt vddd/2) + 4*(level2 gt vddd/2) + 8*(level3 gt vddd/2) + 16*(level4 gt vddd/2)
+let code = code + 32*(level5 gt vddd/2) + 64*(level6 gt vddd/2) + 128*(level7 gt vddd/2) + 256*(level8 gt vddd/2) + 512*(level9 gt vddd/2)
+let code = code + 1024*(level10 gt vddd/2) + 2048*(level11 gt vddd/2) + 4096*(level12 gt vddd/2) + 8192*(level13 gt vddd/2) + 16384*(level14 gt vddd/2)
+let code = code - 32768*(level15 gt vddd/2)
+meas tran ch1_level find v(ch1) at=$&t_read
+meas tran ch0_level find v(ch0) at=$&t_read
+meas tran ovr_level find v(ovr) at=$&t_read
+let channel = 2*(ch1_level gt vddd/2) + (ch0_level gt vddd/2)
+let flag = ovr_level gt vddd/2
+let word_fs = code/32768
+let word_err = word_fs - vin_fs
+echo "word_code = $&code"
+echo "word_fs = $&word_fs"
+echo "word_err_fs = $&word_err"
+echo "word_ch = $&channel"
+echo "word_ovr = $&flag"
+
+* The decimator integrates the bit on each rising edge after VALID, so the
+* bits are read 5 ns before those edges, from the DATA pin.
+let count = 384
+let record = vector(count)
+let k = 0
+while k < count
+  let t_bit = t_valid + (k + 1)*period - 5n
+  meas tran word_bit find v(data) at=$&t_bit
+  let record[k] = word_bit gt vdd/2
+  let k = k + 1
+end
+echo "# hackle convert: bits after VALID up to the first word" > word_bits.txt
+echo "# osr 128" >> word_bits.txt
+echo "# word $&code" >> word_bits.txt
+echo "# samples $&count" >> word_bits.txt
+echo $&record >> word_bits.txt
+else
+  echo "# hackle convert: the run ends before the first word" > word_bits.txt
+  echo "# word none" >> word_bits.txt
+end
 
 * wake-up trace for the datasheet, at the function rows' input
 if vin_fs = 0.25

@@ -253,9 +253,11 @@ plainly that the part is not built yet.
        word 384 clocks later, at about 172.5 us, so a 170 us deck prints no
        word and word_tt cannot run.
      - serious
-     - benches/word.sp runs to 180 us, and its measure of the first
-       WORD_VALID fails the run when no word came.
-     - word bench, rows word_tt, word_tt_exact and word_tt_channel.
+     - The convert run at tt and +0.25 of full scale goes on to 180 us,
+       and its measure of the first WORD_VALID fails the run when no word
+       came.
+     - convert at tt, +0.25, rows word_tt, word_tt_exact and
+       word_tt_channel.
    * - N2
      - Moving int1's input switches into the multiplexer breaks what is
        signed off. model_noise.sp ties the bootstrap nodes inside int1, four

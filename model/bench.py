@@ -3,6 +3,7 @@
 
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -21,23 +22,43 @@ TAIL = 2 * max(dec_response.RATIOS)
 SINE = ("+amplitude_fs=0.5", "+frequency_hz=1000")
 RIPPLE = SINE + (f"+count={RECORD}", "+ripple_v=0.01", "+ripple_hz=5000")
 
+# The block runs are independent, so three at a time, longest first, each with a
+# folder of its own. The planted DH fault reruns this bench at three corners on
+# one core each, which left the fault step waiting on eighteen runs in a row.
+WORKERS = 3
+
+
+def characterise(env, folder):
+    """The model's parameters from the block runs at this corner, and the noise parts."""
+    quantizer_mismatch = blocks.mismatch_header(env["header"], folder, blocks.QUANTIZER_SEED)
+    integrator_mismatch = blocks.mismatch_header(env["header"], folder, blocks.INTEGRATOR_SEED)
+    runs = {
+        "coupling": lambda where: blocks.coupling(env, where, integrator_mismatch),
+        "offsets": lambda where: blocks.offsets(env, where, integrator_mismatch),
+        "settling": lambda where: blocks.settling(env, where),
+        "quantizer": lambda where: blocks.quantizer(env, where, quantizer_mismatch),
+        "loops": lambda where: (blocks.loops(env, where), {}),
+        "noise": lambda where: blocks.noise(env, where),
+    }
+
+    def start(name):
+        where = folder / name
+        where.mkdir(exist_ok=True)
+        return runs[name](where)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        done = dict(zip(runs, pool.map(start, runs)))
+    parameters = {}
+    for name in ("loops", "settling", "quantizer", "offsets", "coupling", "noise"):
+        parameters.update(done[name][0])
+    return parameters, done["noise"][1]
+
 
 def main():
     try:
         env = blocks.environment()
         folder = pathlib.Path(env["dir"])
-        quantizer_mismatch = blocks.mismatch_header(env["header"], folder, blocks.QUANTIZER_SEED)
-        integrator_mismatch = blocks.mismatch_header(env["header"], folder,
-                                                     blocks.INTEGRATOR_SEED)
-
-        parameters = {}
-        parameters.update(blocks.loops(env, folder))
-        parameters.update(blocks.settling(env, folder)[0])
-        parameters.update(blocks.quantizer(env, folder, quantizer_mismatch)[0])
-        parameters.update(blocks.offsets(env, folder, integrator_mismatch)[0])
-        parameters.update(blocks.coupling(env, folder, integrator_mismatch)[0])
-        noise, noise_parts = blocks.noise(env, folder)
-        parameters.update(noise)
+        parameters, noise_parts = characterise(env, folder)
         parameters["seed"] = 1
         blocks.report(parameters)
         blocks.report({f"noise_{key}": value for key, value in noise_parts.items()})

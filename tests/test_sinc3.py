@@ -277,6 +277,23 @@ def test_post_mode_without_record_fails(tmp_path):
     assert "word_bits.txt: cannot read" in result.stderr
 
 
+def test_run_without_word_gives_no_figure(tmp_path):
+    path = tmp_path / "word_bits.txt"
+    path.write_text("# hackle convert: the run ends before the first word\n# word none\n")
+    result = run(path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+    assert "ends before the first word" in result.stderr
+
+
+def test_run_without_word_but_with_bits_fails(tmp_path):
+    path = tmp_path / "word_bits.txt"
+    path.write_text("# word none\n# samples 4\n1 0 1 1\n")
+    result = run(path)
+    assert result.returncode == 1
+    assert "holds bits" in result.stderr
+
+
 def test_record_without_osr_fails(tmp_path):
     path = tmp_path / "word_bits.txt"
     path.write_text("# word 0\n# samples 384\n" + " ".join(["1", "0"] * 192) + "\n")

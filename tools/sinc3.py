@@ -10,8 +10,9 @@ with k = 3 log2 R - 15. Bits are counted from the first one after the
 decimator's clear falls; word m (m = 3, 4, ...) ends on bit m R, so the first
 word comes after 3R bits, and its window lies wholly after clear.
 
-Run on a word bench's record, it prints the sinc3 of the record's bits and that
-less the word that the run read from the macro's pins.
+Run on the record of a conversion, it prints the sinc3 of the record's bits and
+that less the word that the run read from the macro's pins. A run that ends
+before the first word writes '# word none' and no bits, and gives no figure.
 """
 
 import argparse
@@ -65,7 +66,7 @@ def words(bits, ratio):
 
 
 def read_record(path):
-    """A word bench record: its R, the word read from the pins, and its bits."""
+    """A conversion's record: its R, the word read from the pins, and its bits."""
     bits = read_bits(path)
     fields = {}
     for key in ("osr", "word", "samples"):
@@ -90,6 +91,21 @@ def read_record(path):
     return ratio, word, bits
 
 
+def ends_before_word(path):
+    """True for the record of a run that ends before the first word ('# word none', no bits)."""
+    try:
+        stated = header_value(path, "word")
+    except (OSError, UnicodeDecodeError):
+        return False
+    if stated != "none":
+        return False
+    try:
+        read_bits(path)
+    except BitstreamError:
+        return True
+    raise BitstreamError(f"{path}: '# word none', but the record holds bits")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -109,6 +125,10 @@ def main(argv=None):
         path = os.path.join(folder, RECORD_FILE)
 
     try:
+        # The convert runs that stop before the first word say so, and give no figure.
+        if ends_before_word(path):
+            print(f"sinc3: {path}: the run ends before the first word", file=sys.stderr)
+            return 0
         ratio, word, bits = read_record(path)
         expected = words(bits, ratio)[0]
     except BitstreamError as error:

@@ -1,140 +1,0 @@
-hackle word: wake-up and the first word on transistors, decimator co-simulated
-.include $ROOT/ip/hackle_quant.spice
-.include $ROOT/ip/hackle_core.spice
-.include $ROOT/ip/hackle.spice
-.param vin_fs=0.25
-.csparam vin_fs={vin_fs}
-.csparam vdd={vdd}
-.csparam vddd={vddd}
-
-.param period=390.625n
-.param t_ramp=2u
-.param t_edge=3u
-.param t_release={t_edge+1n}
-.csparam period={period}
-.csparam t_release={t_release}
-
-* supplies ramped with PD high
-vdda_src vdda_b 0 pwl(0 0 {t_ramp} {vdd})
-rvdda vdda_b vdda 1
-cvdda vdda 0 1n
-rvssa vssa 0 1
-vddd_src vddd_b 0 pwl(0 0 {t_ramp} {vddd})
-rvddd vddd_b vddd 1
-rvssd vssd 0 1
-
-* references and input through their source impedances
-vrefp_src vrefp_b 0 1.30
-rrefp vrefp_b vrefp 50
-crefp vrefp 0 100p
-vrefn_src vrefn_b 0 0.50
-rrefn vrefn_b vrefn 50
-crefn vrefn 0 100p
-vcm_src vcm_b 0 0.90
-rcm vcm_b vcm 50
-ccm vcm 0 100p
-vinp_src vinp_b 0 {0.90 + 0.4*vin_fs}
-rinp vinp_b vinp 1k
-cinp vinp 0 5p
-vinn_src vinn_b 0 {0.90 - 0.4*vin_fs}
-rinn vinn_b vinn 1k
-cinn vinn 0 5p
-
-* clock with a rising edge at t_edge, PD released 1 ns after it
-vclk_src clk_b 0 pulse(0 {vddd} {t_edge - 7*period - 0.5n} 1n 1n {period/2 - 1n} {period})
-rclk clk_b clk 1k
-vpd_src pd_b 0 pwl(0 0 {t_ramp} {vddd} {t_release} {vddd} {t_release + 1n} 0)
-rpd pd_b pd 1k
-
-* SEL held at 2 (temperature) through power-down, away from the sequencer's
-* reset value, so that the release must not count as a channel change
-vsel1_src sel1_b 0 pwl(0 0 {t_ramp} {vddd})
-rsel1 sel1_b sel1 1k
-vsel0_src sel0_b 0 0
-rsel0 sel0_b sel0 1k
-vscan_src scan_b 0 0
-rscan scan_b scan 1k
-vosr_src osr_b 0 0
-rosr osr_b osr 1k
-
-xdut vdda vssa vddd vssd clk pd vinp vinn vrefp vrefn vcm sel1 sel0 scan osr data valid
-+ word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
-+ word1 word0 word_valid ch1 ch0 ovr hackle
-.include $ROOT/benches/digital_loads.inc
-cdata data 0 20f
-cvalid valid 0 20f
-
-.save v(data) v(valid) v(clk) v(word_valid)
-+ v(word15) v(word14) v(word13) v(word12) v(word11) v(word10) v(word9) v(word8)
-+ v(word7) v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0) v(ch1) v(ch0) v(ovr)
-* XSPICE bridges cut the truncation-error tolerance to 1, which more than
-* doubles the run time; the analog default of 7 gave the same wake-up time
-* and power to four digits at tt. KLU takes a further 25% off against Sparse.
-.option xtrtol=7 klu
-* The first word comes 3R = 384 clocks after VALID, about 172.5 us in.
-.tran 5n 180u
-
-.control
-run
-
-* the first word; the measure fails, and the run with it, when no word came
-meas tran t_valid when v(valid)={vdd/2} rise=1
-meas tran t_word when v(word_valid)={vdd/2} rise=1
-let wake = (t_valid - t_release)*1e6
-let word_us = (t_word - t_release)*1e6
-echo "wake_us = $&wake"
-echo "word_us = $&word_us"
-
-* WORD read 100 ns after the strobe, two's complement
-let t_read = t_word + 100n
-meas tran level0 find v(word0) at=$&t_read
-meas tran level1 find v(word1) at=$&t_read
-meas tran level2 find v(word2) at=$&t_read
-meas tran level3 find v(word3) at=$&t_read
-meas tran level4 find v(word4) at=$&t_read
-meas tran level5 find v(word5) at=$&t_read
-meas tran level6 find v(word6) at=$&t_read
-meas tran level7 find v(word7) at=$&t_read
-meas tran level8 find v(word8) at=$&t_read
-meas tran level9 find v(word9) at=$&t_read
-meas tran level10 find v(word10) at=$&t_read
-meas tran level11 find v(word11) at=$&t_read
-meas tran level12 find v(word12) at=$&t_read
-meas tran level13 find v(word13) at=$&t_read
-meas tran level14 find v(word14) at=$&t_read
-meas tran level15 find v(word15) at=$&t_read
-let code = 1*(level0 gt vddd/2) + 2*(level1 gt vddd/2) + 4*(level2 gt vddd/2) + 8*(level3 gt vddd/2) + 16*(level4 gt vddd/2)
-let code = code + 32*(level5 gt vddd/2) + 64*(level6 gt vddd/2) + 128*(level7 gt vddd/2) + 256*(level8 gt vddd/2) + 512*(level9 gt vddd/2)
-let code = code + 1024*(level10 gt vddd/2) + 2048*(level11 gt vddd/2) + 4096*(level12 gt vddd/2) + 8192*(level13 gt vddd/2) + 16384*(level14 gt vddd/2)
-let code = code - 32768*(level15 gt vddd/2)
-meas tran ch1_level find v(ch1) at=$&t_read
-meas tran ch0_level find v(ch0) at=$&t_read
-meas tran ovr_level find v(ovr) at=$&t_read
-let channel = 2*(ch1_level gt vddd/2) + (ch0_level gt vddd/2)
-let flag = ovr_level gt vddd/2
-let word_fs = code/32768
-let word_err = word_fs - vin_fs
-echo "word_code = $&code"
-echo "word_fs = $&word_fs"
-echo "word_err_fs = $&word_err"
-echo "word_ch = $&channel"
-echo "word_ovr = $&flag"
-
-* The decimator integrates the bit on each rising edge after VALID, so the
-* bits are read 5 ns before those edges, from the DATA pin.
-let count = 384
-let bits = vector(count)
-let k = 0
-while k < count
-  let t_bit = t_valid + (k + 1)*period - 5n
-  meas tran bit find v(data) at=$&t_bit
-  let bits[k] = bit gt vdd/2
-  let k = k + 1
-end
-echo "# hackle word bench: bits after VALID up to the first word" > word_bits.txt
-echo "# osr 128" >> word_bits.txt
-echo "# word $&code" >> word_bits.txt
-echo "# samples $&count" >> word_bits.txt
-echo $&bits >> word_bits.txt
-.endc
-.end

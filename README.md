@@ -1,17 +1,18 @@
 # hackle
 
-hackle is a hard macro on SKY130 that digitises the slow diagnostic signals of an optical transceiver. It is a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator clocked at 2.56 MS/s for a 10 kHz band. The quantizer is a CMOS Schmitt trigger with dynamic hysteresis: after each decision it ignores disturbance on its input and on the rails, which it shares with SerDes logic, for a lock window of about 15% of the clock period, and it still keeps a single threshold.
+hackle is a hard macro on SKY130 that digitises the slow diagnostic signals of an optical transceiver. It is a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator clocked at 2.56 MS/s for a 10 kHz band. The quantizer is a CMOS Schmitt trigger with dynamic hysteresis: after each decision it ignores disturbance on its input and on the rails, which it shares with SerDes logic, for a lock window of about 15% of the clock period, and it still keeps a single threshold. A sinc3 decimator on chip turns the bitstream into 16-bit words at 20 or 10 kS/s, and a channel sequencer tags each word with the channel it converted (laser bias, received power, temperature or zero), one channel at a time or in a scan. The input multiplexer for those channels is not built yet.
 
 ```
- VINP/VINN ──► INT1 ─────────────► INT2 ─────────────► QUANT ──────────────────────► DATA
-              OTA1, SC-CMFB,      OTA2, SC-CMFB,      preamp ► DH Schmitt ► DFF
-              bootstrapped in,    DAC switches              │
-              DAC switches                                  │
-                  ▲                   ▲                     │
-                  └───── d / db ──────┴─────────────────────┘
-
+ VINP/VINN ──► INT1 ─────────────► INT2 ─────────────► QUANT ─────────────────┬────► DATA
+              OTA1, SC-CMFB,      OTA2, SC-CMFB,      preamp ► DH Schmitt ► DFF │
+              bootstrapped in,    DAC switches              │                  ▼
+              DAC switches                                  │     DEC (sinc3, R = 128 or 256) ──► WORD[15:0]
+                  ▲                   ▲                     │                  ▲                   WORD_VALID, OVR
+                  └───── d / db ──────┴─────────────────────┘                  │ clear, R
  CLK ──► CLKGEN (gating, ph1 ph1e ph2 ph2e)      BIAS (beta multiplier, start-up, PD)
- PD  ──► SEQ (SystemVerilog): bias_en, clk_en, int_rst ───────────────────────────► VALID
+ PD, SEL[1:0], SCAN, OSR ──► SEQ: bias_en, clk_en, int_rst, sel[3:0] ─────────┴────► VALID, CH[1:0]
+                             (sel[3:0] waits for the input multiplexer)
+ SEQ and DEC form hackle_digital (SystemVerilog on sky130_fd_sc_hd), co-simulated with the transistors
 ```
 
 ## Results
@@ -40,8 +41,12 @@ Every figure below comes from one whole sign-off run: .ci/run on a clean clone o
 | ripple_stretch, stretch: in-band tone for 20 mVpp 5 kHz on VDDA | at most -66 dBFS | -98.7 dBFS (ff_hot) | model | model |
 | model_agreement: DC transfer, model against transistors | at most 0.01 of full scale | 0.0019 (tt and ff_hot, -0.5) | model, extracted int1 | agreement |
 | int1 budgets: margins, slew, noise, common mode at release, power, power-down current | 65 deg, 10.4 V/us at ss_cold, 10 uV, 5 mV at ss_cold, 0.35 mW, 0.1 uA | 76.5 deg, 12.5 V/us, 8.7 uV, -3.5 mV, 0.328 mW, 0.019 uA | extracted int1, model | int1_loop, model, int_step, convert, powerdown |
-| logic_bench, logic_reset: sequencer bench around the model, reset test | 0 | 0, 0 | logic simulation in Icarus | logic |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 309.47 ns, 0.211 ns | OpenROAD flow, slow and fast with 5% derate | flow |
+| word_sndr, word_sndr_256: words of that sine through the RTL decimator, R = 128 and 256 | at least 72 dB | 85.9, 90.0 dB | model and RTL | model |
+| word_gain: word SNDR at R = 128 less the bitstream's | at least 0 dB | 2.8 dB (ss_cold) | model and RTL | model |
+| word_tt, word_tt_exact, word_tt_channel: first word after PD release, +0.25, tt | within 0.02; exactly the sinc3 of its bits; channel 2 | -0.0011; 0; 2 | extracted int1, RTL co-simulated | convert |
+| logic_bench, logic_reset: hackle_digital's bench around the model, reset test | 0 | 0 of 216890 checks, 0 of 140 outputs | logic simulation in Icarus | logic |
+| flow_violations, flow_setup_slack, flow_hold_slack: routed hackle_digital | 0, at least 0 ns | 0, 155.86 ns, 0.220 ns | OpenROAD flow, slow and fast with 5% derate | flow |
+| digital_area, digital_power: hackle_digital's die and VDDD power at typical | at most 0.04 mm2, 50 uW | 0.0324 mm2, 18.6 uW | OpenROAD flow | flow |
 
 signoff's table labels the rows of the models configuration "met on the schematic" even where a bench holds the drawn cell. The run folders show that hackle_int1 is the merged extraction in every bench of that configuration. In hackle_int1.toml, DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass. All five planted faults are caught: mim_unit fails LVS, bias_startup_dead fails bias_startup, dh_even_chain fails single_threshold, reset_count fails logic_bench, and dh_delay_cap (a DH delay capacitor about ten times too large) fails sndr at ss_cold (66.3 dB).
 
@@ -67,7 +72,7 @@ At the crossing where int1 gets the least bias (ff, -40 C, 1.98 V, high R and C)
 
 The cell measures 351.9 x 162.3 um (57 115 um2), against 265.6 x 143.0 um before. Its picture, drawn from the GDS by layout/picture.py (`make plots`), is doc/hackle_int1_layout.png.
 
-Only hackle_int1 is drawn. The second integrator, the quantizer, the bias, the clock generator, the sequencer and the macro's top level are not drawn. The sinc3 decimator and the input multiplexer, which the specification leaves to later work, are not built, and signoff/pending lists both.
+Only hackle_int1 is drawn. The second integrator, the quantizer, the bias, the clock generator and the macro's top level are not drawn, and hackle_digital is routed by the flow but not placed in a macro layout. The input multiplexer, which the specification leaves to later work with the decimator, is not built, and signoff/pending lists it.
 
 ### CI time
 
@@ -88,11 +93,11 @@ Only hackle_int1 is drawn. The second integrator, the quantizer, the bias, the c
 ## Use
 
 ```
-make          # main job: one conversion of +0.25 of full scale at tt, printing its figures
+make          # main job: one conversion of +0.25 of full scale at tt, to its first word, printing its figures
 make test     # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-Other targets: `make merged` (the merged netlist of hackle_int1 that the benches simulate), `make model` (the model bench at tt), `make logic` and `make flow` (the sequencer's bench and flow), `make plots` (the datasheet plots, from the run folders of the last `make signoff`; it needs matplotlib from PyPI), and the records outside CI, `make crossings`, `make mismatch`, `make lock-case`, `make step-check` (int1's ph2 steps on transistors against the model's trajectory) and `make bounce-margin` (which needs ImageMagick's convert for its plot).
+Other targets: `make merged` (the merged netlist of hackle_int1 that the benches simulate), `make model` (the model bench at tt), `make logic` and `make flow` (hackle_digital's bench and flow), `make plots` (the datasheet plots, from the run folders of the last `make signoff`; it needs matplotlib from PyPI), and the records outside CI, `make crossings`, `make mismatch`, `make lock-case`, `make step-check` (int1's ph2 steps on transistors against the model's trajectory) and `make bounce-margin` (which needs ImageMagick's convert for its plot).
 
 `make test` needs the project's sign-off command, `signoff`, which is installed on the design machine with ngspice 45, Icarus Verilog 13 and the sky130A PDK under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While any row stands in signoff/pending, the verdict is SIGNOFF OPEN. pytest, NumPy and KLayout's Python module come from PyPI, and .ci/run installs them. Magic, Netgen and KLayout come with the design machine.
 
@@ -102,12 +107,12 @@ Other targets: `make merged` (the merged netlist of hackle_int1 that the benches
 |---|---|
 | ip/ | one SPICE subcircuit per block, hand-written, and the macro netlists hackle_core and hackle |
 | layout/ | the klayout.db script that draws hackle_int1, the script that pictures it, and the script that merges the fingers of its extraction |
-| rtl/ | the wake-up sequencer and its co-simulation wrapper |
+| rtl/ | hackle_digital: the wake-up and channel sequencer, the sinc3 decimator, and its co-simulation wrapper |
 | model/ | the real-number model, its bench top, and the model and agreement benches with their block runs |
-| tb/ | the sequencer's self-checking bench around the model and its reset test |
-| flow/ | the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd |
+| tb/ | hackle_digital's self-checking bench around the model and its reset test |
+| flow/ | hackle_digital through the stock OpenROAD flow on sky130_fd_sc_hd, with its area, power and leakage |
 | benches/ | ngspice decks, and the count script of the bounce bench |
-| tools/ | the mean-code and SNDR scripts, and the datasheet plots |
+| tools/ | the mean-code, SNDR and sinc3-word scripts, the decimator's response from its RTL, and the datasheet plots |
 | crossings/ | configurations and scripts of the crossing, mismatch and bounce-margin records, run outside CI |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
@@ -118,10 +123,19 @@ Other targets: `make merged` (the merged netlist of hackle_int1 that the benches
 | pin | direction | function |
 |---|---|---|
 | VDDA, VSSA | supply | analog supply, 1.62 to 1.98 V, shared with SerDes logic |
-| VDDD, VSSD | supply | sequencer supply, same rail as VDDA |
+| VDDD, VSSD | supply | supply of the sequencer and decimator, same rail as VDDA |
 | CLK | input | 2.56 MHz clock |
 | PD | input | power-down, active high; must be high while the supplies ramp |
 | VINP, VINN | input | differential input at VCM, full scale 0.8 V differential |
 | VREFP, VREFN, VCM | input | references, 1.30, 0.50 and 0.90 V |
 | DATA | output | bitstream, retimed at the end of ph1 |
 | VALID | output | high once 32 bits after the integrator reset are discarded |
+| SEL[1:0] | input | channel while SCAN is low: 0 laser bias, 1 received power, 2 temperature, 3 zero |
+| SCAN | input | high to step through the four channels, one word each |
+| OSR | input | decimation ratio: low R = 128 (20 kS/s), high R = 256 (10 kS/s) |
+| WORD[15:0] | output | the last word, two's complement, mean of the bits in full scale times 32768 |
+| WORD_VALID | output | high for one clock period with each new word |
+| CH[1:0] | output | channel of the word on WORD |
+| OVR | output | set with a word past 0.48 of full scale |
+
+SEL, SCAN and OSR may change at any time from another clock domain. The input multiplexer is not built, so every channel converts VINP and VINN, and CH tags the channel that the sequencer selected.

@@ -1,13 +1,15 @@
 # hackle datasheet
 
-hackle is a hard macro on SKY130 that converts a slow differential signal into a 1-bit stream. It is a second-order, fully differential switched-capacitor delta-sigma modulator clocked at 2.56 MHz, and a decimation filter after it, which is not part of the macro, gives a 10 kHz band at an oversampling ratio of 128. It was designed for the diagnostics monitor of an optical transceiver, where it shares its supply and ground with SerDes logic. Its quantizer is a CMOS Schmitt trigger with dynamic hysteresis, which keeps one threshold but ignores disturbance on its input and on the rails for a lock window after every decision.
+hackle is a hard macro on SKY130 that converts a slow differential signal into 16-bit words. It is a second-order, fully differential switched-capacitor delta-sigma modulator clocked at 2.56 MHz, followed on chip by a sinc3 decimator that gives words at 20 kS/s (R = 128) or 10 kS/s (R = 256), with the bitstream still on its own pin for a filter elsewhere. It was designed for the diagnostics monitor of an optical transceiver, where it shares its supply and ground with SerDes logic. Its quantizer is a CMOS Schmitt trigger with dynamic hysteresis, which keeps one threshold but ignores disturbance on its input and on the rails for a lock window after every decision. A channel sequencer selects laser bias, received power, temperature or zero, one at a time or in a scan, and tags each word with its channel. The input multiplexer that those channels need is not built yet, so the macro converts its one input pair on every channel.
 
 ```
- VINP/VINN ──► INT1 ──► INT2 ──► preamp ► DH Schmitt ► DFF ──► DATA
-                ▲         ▲                              │
-                └─ d/db ──┴──────────────────────────────┘
- CLK ──► clock phases      bias (beta multiplier)
- PD  ──► sequencer (bias_en, clk_en, int_rst) ──────────────► VALID
+ VINP/VINN ──► INT1 ──► INT2 ──► preamp ► DH Schmitt ► DFF ──┬──────────────────► DATA
+                ▲         ▲                              │   │
+                └─ d/db ──┴──────────────────────────────┘   └► sinc3 decimator ─► WORD[15:0], WORD_VALID, OVR
+ CLK ──► clock phases      bias (beta multiplier)                   ▲ clear, R
+ PD, SEL[1:0], SCAN, OSR ──► sequencer ─────────────────────────────┘
+                             bias_en, clk_en, int_rst ───────────────────────────► VALID, CH[1:0]
+                             sel[3:0] (for the input multiplexer, not built yet)
 ```
 
 ## Pins
@@ -15,14 +17,21 @@ hackle is a hard macro on SKY130 that converts a slow differential signal into a
 | pin | direction | function |
 |---|---|---|
 | VDDA, VSSA | supply | analog supply and ground, 1.62 to 1.98 V |
-| VDDD, VSSD | supply | sequencer supply, the same rail as VDDA |
+| VDDD, VSSD | supply | supply of the sequencer and the decimator, the same rail as VDDA |
 | CLK | input | conversion clock, 2.56 MHz |
 | PD | input | power-down, active high |
 | VINP, VINN | input | differential input around VCM |
 | VREFP, VREFN | input | references, 1.30 V and 0.50 V; their difference is full scale |
 | VCM | input | common mode, 0.90 V |
 | DATA | output | the bit of each period, 1 for a positive decision |
-| VALID | output | high once the integrators have settled after a wake-up |
+| VALID | output | high once the integrators have settled after a wake-up or a channel change |
+| SEL[1:0] | input | channel while SCAN is low: 0 laser bias, 1 received power, 2 temperature, 3 zero; asynchronous to CLK |
+| SCAN | input | high to step through the four channels, one word each; asynchronous to CLK |
+| OSR | input | decimation ratio, low for R = 128 and high for R = 256; asynchronous to CLK |
+| WORD[15:0] | output | the last word, two's complement, held until the next one |
+| WORD_VALID | output | high for one clock period when a new word is on WORD |
+| CH[1:0] | output | channel of the word on WORD |
+| OVR | output | set with a word that lies past 0.48 of full scale |
 
 ## Operating conditions
 
@@ -34,7 +43,8 @@ hackle is a hard macro on SKY130 that converts a slow differential signal into a
 | full scale | VREFP - VREFN = 0.8 V differential |
 | input | VINP - VINN around VCM, tested from -0.5 to +0.5 of full scale |
 | source impedance | up to 1 kohm on each input and 50 ohm on each reference (as simulated) |
-| DATA, VALID load | 20 fF (as simulated) |
+| load on DATA, VALID and the word pins | 20 fF (as simulated) |
+| SEL, SCAN, OSR | driven through 1 kohm (as simulated), from any clock domain |
 
 PD must be high while the supplies ramp, because the macro has no power-on reset of its own.
 
@@ -46,14 +56,46 @@ The first integrator samples the input in ph1 (CLK high) and integrates it in ph
 
 When PD falls, the sequencer takes the release in two flip-flops, then enables the bias and the clock phases together, holds both integrators in reset for 16 clocks and discards the next 32 bits. VALID rises on the 50th rising edge of CLK after the release, which is 19.53 us at 2.56 MHz. doc/wakeup.png shows one wake-up on transistors.
 
+### Words
+
+The decimator (rtl/hackle_dec.sv) is a Hogenauer sinc3 filter. It starts on the first rising edge of CLK after VALID rises and reads DATA on every rising edge, with 1 taken as +1 and 0 as -1. With h the sinc3 kernel (three boxcars of R bits convolved, 3R - 2 taps summing to R^3), the sum S of h_k x[n - k] gives the word
+
+    WORD = clamp(floor((S + 2^(k-1)) / 2^k), -32768, 32767),  k = 3 log2 R - 15
+
+so WORD / 32768 is the weighted mean of the bits in full scale, rounded to 16 bits, and a stream of ones gives 32767 rather than a wrapped value. For example, an input of +0.25 of full scale gives words near 8192. The first word comes 3R bits after VALID rises, when its whole window lies after the restart, and then one every R bits. WORD_VALID is high for the clock period after the edge that loads a word, and WORD, CH and OVR hold until the next word. tools/sinc3.py computes the same words from a recorded bitstream, and the word bench checks the first word on transistors against it.
+
+| OSR | R | k | word rate | first word after VALID | droop at 1 / 2 / 5 kHz | first notches |
+|---|---|---|---|---|---|---|
+| low | 128 | 6 | 20 kS/s | 384 clocks, 150 us | -0.11 / -0.43 / -2.74 dB | 20, 40, 60 kHz |
+| high | 256 | 9 | 10 kS/s | 768 clocks, 300 us | -0.43 / -1.74 / -11.8 dB | 10, 20, 30 kHz |
+
+The droop and notches are those of the decimator's own impulse response, recovered tap by tap from the RTL in Icarus by tools/dec_response.py, which also draws doc/decimator_response.png. The usable band of the words is about DC to 2 kHz at R = 128, which suits laser bias, received power and temperature. Because the sinc3 removes most of the shaped noise near 10 kHz, the words are cleaner than the bitstream's 10 kHz band (Performance gives the figures).
+
+OVR is set with a word above 15728 or below -15728, which is 0.48 of full scale. The loop is shown to convert from -0.5 to +0.5 of full scale (convert's dc_transfer at -0.5, 0 and +0.5 at every corner with mismatch, and the model's -6 dBFS sine), within 0.02 of full scale, so a word past 0.48 may come from an input past that range. Note that the crests of a full -6 dBFS sine reach the limit, so OVR is set on 52 of the 522 words of the model's sine at R = 128 and on none at R = 256, where the droop is larger.
+
+### Channels and scanning
+
+SEL, SCAN and OSR may come from another clock domain. Each passes two flip-flops, and a change counts once it is stable through both, so a pulse shorter than that is ignored. At PD release their values load as the starting state, so the wake-up is the one above whatever they hold. After that, a change of channel (SEL while SCAN is low), of OSR or of SCAN restarts the conversion without the bias start: VALID falls on the edge where the change is seen, both integrators are reset for 16 clocks, the channel changes one clock into that reset, 32 bits are discarded, and VALID rises 48 clocks after the restart. With SCAN high the sequencer steps through channels 0, 1, 2 and 3 and back to 0, one word each, with the same restart after every word. No word spans a restart, and CH gives the channel that every bit of the word on WORD came from. sel[3:0] is the one-hot channel for the input multiplexer, which is not built yet, so it ends inside the macro.
+
+| event | VALID rises | first word (R = 128 / 256) |
+|---|---|---|
+| PD release | 50th rising edge of CLK, 19.53 us | 434 / 818 clocks, 169.5 / 319.5 us |
+| SEL, SCAN or OSR changed | 50 to 51 clocks after the pin's edge, 19.5 to 19.9 us | 434 to 435 / 818 to 819 clocks after the edge |
+| next channel of a scan | 49 clocks after the previous word | 433 / 817 clocks after the previous word, 169.1 / 319.1 us |
+
+A scan of the four channels takes 1732 clocks (677 us) at R = 128 and 3268 clocks (1.28 ms) at R = 256. The logic bench (tb/hackle_digital_tb.sv) checks each of these timings around the model, every word against the sinc3 of its own bits, and every tag.
+
 ### Power-down
 
-With PD high, the bias and the clock phases are off, every sequencer flip-flop is cleared, and the analog supply draws leakage only (0.019 uA at ff_hot with CLK running). DATA stays high and VALID low, as the table below gives.
+With PD high, the bias and the clock phases are off, every flip-flop of the sequencer and the decimator is cleared at once, with no clock edge, the decimator's clock is held off by the kit's clock-gating cell, and the analog supply draws leakage only (0.019 uA at ff_hot with CLK running). The outputs are as the table below gives.
 
 | output | state in power-down |
 |---|---|
 | DATA | high (1.8 V at tt, read by convert 10 ns before release) |
 | VALID | low (0 V, same run) |
+| WORD, WORD_VALID, OVR, CH | all low (logic_reset, logic_bench) |
+
+The digital part draws VDDD leakage in power-down, plus the switching of the sequencer's flip-flops and their clock tree while CLK runs. The flow's leakage report gives 7.3 nW at typical and 17.6 uW at the fast library at 100 C, the hottest that the kit provides (Performance).
 
 ## Performance
 
@@ -87,12 +129,43 @@ Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signo
 | int1_noise: OTA1 in-band noise, referred to its input | at most 10 uV | 8.7 uV | ff_hot | extracted, estimate from .noise | model (model_noise) |
 | int1_cm_release: int1 output common mode at reset release | within 5 mV of VCM | -3.5 mV | ss_cold | extracted | int_step |
 | power_budget, powerdown_budget | at most 0.35 mW, 0.1 uA | 0.328 mW, 0.019 uA | tt, ff_hot | extracted | convert, powerdown |
-| logic_bench: sequencer bench around the model | 0 failures | 0 of 4376 checks | | logic simulation | logic |
-| logic_reset: outputs unknown after PD | 0 | 0 of 20 | | logic simulation | logic |
-| flow_violations: routed sequencer | 0 | 0 | | OpenROAD flow | flow |
-| flow_setup_slack, flow_hold_slack: slow and fast, 5% derate | at least 0 ns | 309.47 ns, 0.211 ns | | OpenROAD flow | flow |
+| word_sndr, word_sndr_256: words of that sine through the RTL decimator, R = 128 and 256 | at least 72 dB | 85.9, 90.0 dB | ff_hot, tt | model and RTL | model |
+| word_gain: word SNDR at R = 128 less the bitstream's | at least 0 dB | 2.8 dB | ss_cold | model and RTL | model |
+| word_tt: first word after PD release, +0.25 of full scale | within 0.02 of full scale | -0.0011 (word 8157) | tt | extracted, RTL co-simulated | convert |
+| word_tt_exact: that word less the sinc3 of the run's own bits | exactly 0 | 0 | tt | extracted, tools/sinc3.py | convert |
+| word_tt_channel: its CH, SEL held at 2 through PD | 2 | 2 | tt | extracted, RTL co-simulated | convert |
+| logic_bench: hackle_digital's bench around the model | 0 failures | 0 of 216890 checks | | logic simulation | logic |
+| logic_reset: outputs unknown after PD | 0 | 0 of 140 | | logic simulation | logic |
+| flow_violations: routed hackle_digital | 0 | 0 | | OpenROAD flow | flow |
+| flow_setup_slack, flow_hold_slack: slow and fast, 5% derate | at least 0 ns | 155.86 ns, 0.220 ns | | OpenROAD flow | flow |
+| digital_area: die of the routed hackle_digital | at most 0.04 mm2 | 0.0324 mm2 | | OpenROAD flow | flow |
+| digital_power: VDDD power while converting | at most 50 uW | 18.6 uW | typical library | OpenROAD flow, report_power with SPEF | flow |
 
-The model's SNDR is 83.0 dB at tt and 83.7 dB at ss_cold. The planted faults were all caught in the same run: a dead start-up device fails bias_startup, an even DH chain fails single_threshold, a reset count of 15 fails logic_bench, and a DH delay capacitor of 708 fF in place of 74 fF stretches the window to about 1.13 us at ss_cold and fails sndr there (66.3 dB), while the other two corners still pass (up to 76.2 dB). In signoff/hackle_int1.toml the drawn cell passes the kit's KLayout DRC deck, Magic's full rules and LVS, and a Ci1 unit left out fails LVS.
+The model's SNDR is 83.0 dB at tt and 83.7 dB at ss_cold. The planted faults were all caught in the same run: a dead start-up device fails bias_startup, an even DH chain fails single_threshold, a reset count of 15 fails logic_bench, a decimator whose registers are sized for R = 128 only fails logic_bench through its R = 256 words, and a DH delay capacitor of 708 fF in place of 74 fF stretches the window to about 1.13 us at ss_cold and fails sndr there (66.3 dB), while the other two corners still pass (up to 76.2 dB). In signoff/hackle_int1.toml the drawn cell passes the kit's KLayout DRC deck, Magic's full rules and LVS, and a Ci1 unit left out fails LVS.
+
+### Words and the digital block
+
+The words of the model's -6 dBFS 1 kHz sine, put through the RTL decimator in Icarus, beat the bitstream's 10 kHz band at every corner, because the sinc3 takes out the shaped noise near 10 kHz. Each record is whole words over the same 26 periods of the tone (520 words at R = 128, 260 at R = 256), with the window and bins of sndr_db. The model bench also checks every word against tools/sinc3.py, exactly.
+
+| corner | bitstream, 10 kHz | words, R = 128 | words, R = 256 | gain at R = 128 |
+|---|---|---|---|---|
+| tt | 83.0 dB | 86.5 dB | 90.0 dB | +3.6 dB |
+| ss_cold | 83.7 dB | 86.5 dB | 90.7 dB | +2.8 dB |
+| ff_hot | 82.1 dB | 85.9 dB | 90.2 dB | +3.8 dB |
+
+On transistors the first word after PD release at +0.25 of full scale came 169.53 us after the release, as 8157 (0.2489 of full scale), on channel 2 with OVR low, and equal to tools/sinc3.py's word of the 384 bits that the same run put on DATA.
+
+The flow builds hackle_digital (the sequencer and the decimator, 209 flip-flops and one sky130_fd_sc_hd__dlclkp_1) on sky130_fd_sc_hd. Its figures come from the flow's own reports.
+
+| figure | value |
+|---|---|
+| die | 180 x 180 um, 0.0324 mm2 |
+| standard cells | 15361 um2, tap cells included |
+| VDDD power while converting, tt_025C_1v80 | 18.6 uW (CLK at 2.56 MHz, DATA toggling on half the clocks) |
+| VDDD leakage in power-down, tt_025C_1v80 | 7.3 nW, about 4 nA |
+| VDDD leakage in power-down, ff_100C_1v95 | 17.6 uW, about 9 uA |
+
+The leakage at the fast library is the kit's own figure for its cells at 100 C, above the macro's 85 C. It falls on VDDD, which the specification's power-down row (the analog supply) does not cover. The leakage figures leave out the sequencer's flip-flops and clock tree switching while CLK runs in power-down.
 
 Only hackle_int1 is drawn. The crossings that the specification's ranges allow and a 30-seed mismatch spread are recorded in doc/crossings.md, outside CI.
 
@@ -123,6 +196,7 @@ The first integrator was redesigned for margin at the cold corner and for noise 
 | doc/model_spectrum.png | the model at ff_hot, the corner of the lowest SNDR, from the model run of the sign-off run above (build/signoff/hackle/spec/model/ff_hot/sine.bits) |
 | doc/dc_transfer.png | error of the triangular mean from reset: transistor points from the nine agreement runs of the sign-off run above, and the model swept from -0.75 to +0.75 of full scale with the parameters that each corner's agreement run measured |
 | doc/wakeup.png | the convert run at tt, +0.25 of full scale, of the sign-off run above (extracted int1) |
+| doc/decimator_response.png | the decimator's frequency response at both R, from its impulse response recovered tap by tap from the RTL in Icarus (tools/dec_response.py), which needs no run folder |
 | doc/hackle_int1_layout.png | build/gds/hackle_int1.gds, drawn by layout/hackle_int1.py |
 | doc/bounce_margin.png | `make bounce-margin`, recorded in doc/bounce_margin.md (schematic of the quantizer and bias) |
 

@@ -16,7 +16,7 @@ Each entry is a failure met while designing, with its cause and its fix, followe
 
 ## Decimator and channel sequencer
 
-**The word bench could not reach its record.** tools/sinc3.py, the word bench's post script, read word_bits.txt from the folder it was started in. signoff starts a post script in the project's root, while benches/word.sp writes its record in the run folder, so the exact check would have failed on a missing file. The script now reads $SIGNOFF_DIR/word_bits.txt when no file is given, as tools/mean_code.py does, and tests/test_sinc3.py covers both.
+**The word check could not reach its record.** tools/sinc3.py, the post script of the first-word check, read word_bits.txt from the folder it was started in. signoff starts a post script in the project's root, while the deck writes its record in the run folder, so the exact check would have failed on a missing file. The script now reads $SIGNOFF_DIR/word_bits.txt when no file is given, as tools/mean_code.py does, and tests/test_sinc3.py covers both.
 
 **The planted reset fault stopped applying.** tests/faults/reset_count.patch carried the context of the old sequencer's port list, which the channel inputs changed, so patch applied it only with fuzz. Both sequencer and decimator patches are now regenerated from the files they patch.
 
@@ -249,6 +249,8 @@ The SNDR moves by up to 0.56 dB. Running the model with the earlier parameters a
 **CI with the redesigned integrators.** .ci/run on a clean clone of ce50f31, in a folder whose path holds capital letters, with an empty HOME, on this machine's 8 CPUs with nothing else running: 24 min 20 s and 155.9 CPU-minutes of user time (make test 1458 s: spec step of hackle.toml 1168 s, its faults 275 s), with SIGNOFF PASS for both configurations and every fault caught. Against the 21 min 15 s and 140.0 CPU-minutes of 3b645d8, the model bench doubled (model_coupling.sp with int2 in place, about 72 s a corner), and dh_delay_cap, which reruns it at three corners two at a time after the spec step, took 275 s in place of 144 s. The conversions took 103.2 run-minutes against 97.1 (the longest 167 s against 161 s), and the project's row on the common mode at reset release added one int_step run (135 s). Run-minutes per bench are in the README.
 
 **Compiled logic in our own decks.** model/agreement.py wrote the compiled sequencer's absolute path into its own conversion deck through $ROOT. ngspice lowercases the path in a d_cosim model's sim_args, so in a clone under a folder with capital letters vvp could not open the file, eight agreement runs failed and the ninth hung in the co-simulation shim until the bench's limit. signoff's own decks were not affected, because it copies the compiled logic into each run folder under a relative name. model/characterise.py now does the same for every deck it assembles, and a missing file stops the bench at once with a message that names `make rtl` (tests/test_model.py). The clean-clone run above was made under /tmp/ci/Clean_Clone.
+
+**CI with the decimator over its half hour.** .ci/run on a clean clone of 8fce11d under /tmp/ci/Clean_Clone, with an empty HOME, on this machine's 8 CPUs with nothing else running, ended in SIGNOFF PASS for both configurations with every fault caught, dec_width among them, but took 32 min 31 s and 171.1 CPU-minutes (make test 1950 s: spec step of hackle.toml 1510 s, its faults 422 s). Two things set the wall time. The first word was then a bench of its own, a 180 us conversion at tt (422 s) with project rows only, and signoff starts the runs of the locked rows first, so it started 1086 s into the spec step and ended 198 s after every other run. The fifth fault left each fault one core, because signoff shares the eight cores among the faults, so dh_delay_cap ran the model bench at its three corners one after another, each with its block runs in a row. Two changes followed. The convert run at tt and +0.25 of full scale, which the locked function_tt row starts among the first, now goes on to the first word, so the word rows share it and the separate run, whose first 73 us repeated that conversion, is gone. The model bench runs its block decks three at a time, longest first, each in a folder of its own, which took one model run at ff_hot from about 145 s to 95 s in a `signoff sim` beside a conversion, with every figure unchanged to the printed digit. No row, sample, corner, input or fault was dropped.
 
 ## Open points
 
