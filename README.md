@@ -17,12 +17,12 @@ hackle is a hard macro on SKY130 that digitises the slow diagnostic signals of a
 
 ## Results
 
-Every figure below comes from one whole sign-off run: .ci/run on a clean clone of ce50f31 in a folder whose path holds capital letters, with an empty HOME, made on 2026-12-26 (`make test`, which runs signoff/hackle.toml and signoff/hackle_int1.toml at once), whose verdict was SIGNOFF PASS for both. The commits after it change documents and plots only. The first integrator, hackle_int1, is drawn. Every bench of signoff/hackle.toml that holds it simulates Magic's extraction of its layout with each device's fingers merged back into one instance (`m` and `mult`) by layout/merge_fingers.py, a netlist that `make merged` builds and that is never committed; signoff checks that it matches the schematic and holds at least half of Magic's capacitance. signoff/hackle_int1.toml simulates Magic's own netlist, one device a finger. Every other block is still its schematic with estimated wire loads. Each figure is the worst over the corners that the row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), with four fixed-seed mismatch samples for dc_transfer. doc/datasheet.md gives the corner of each figure and what the model carries.
+Every figure below comes from one whole sign-off run: .ci/run on a clean clone of 04b9e14 in a folder whose path holds capital letters, with an empty HOME, made on 2026-12-26 (`make test`, which runs signoff/hackle.toml and signoff/hackle_int1.toml at once), whose verdict was SIGNOFF PASS for both. The commits after it change documents and plots only. The first integrator, hackle_int1, is drawn. Every bench of signoff/hackle.toml that holds it simulates Magic's extraction of its layout with each device's fingers merged back into one instance (`m` and `mult`) by layout/merge_fingers.py, a netlist that `make merged` builds and that is never committed; signoff checks that it matches the schematic and holds at least half of Magic's capacitance. signoff/hackle_int1.toml simulates Magic's own netlist, one device a finger. Every other block is still its schematic with estimated wire loads. Each figure is the worst over the corners that the row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), with four fixed-seed mismatch samples for dc_transfer. doc/datasheet.md gives the corner of each figure and what the model carries.
 
 | row | limit | worst figure | source | bench |
 |---|---|---|---|---|
 | function_tt, function: error at +0.25 of full scale | at most 0.02 of full scale | 0.0014 (tt), 0.0014 (tt and ff_hot) | extracted int1 | convert |
-| dc_transfer: error at -0.5, 0 and +0.5, with mismatch | at most 0.02 of full scale | 0.0029 (ff_hot, +0.5, sample 3) | extracted int1 | convert |
+| dc_transfer: error at -0.5, 0 and +0.5, with mismatch | at most 0.02 of full scale | 0.0024 (tt, +0.5, sample 3) | extracted int1 | convert |
 | wakeup: power-down release to VALID | at most 20 us | 19.53 us | extracted int1 | convert |
 | active_power: analog supply while converting, tt | at most 0.55 mW | 0.328 mW | extracted int1 | convert |
 | powerdown_current: analog supply in power-down, ff_hot | at most 1 uA | 0.019 uA | extracted int1 | powerdown |
@@ -48,7 +48,7 @@ Every figure below comes from one whole sign-off run: .ci/run on a clean clone o
 | flow_violations, flow_setup_slack, flow_hold_slack: routed hackle_digital | 0, at least 0 ns | 0, 155.86 ns, 0.220 ns | OpenROAD flow, slow and fast with 5% derate | flow |
 | digital_area, digital_power: hackle_digital's die and VDDD power at typical | at most 0.04 mm2, 50 uW | 0.0324 mm2, 18.6 uW | OpenROAD flow | flow |
 
-signoff's table labels the rows of the models configuration "met on the schematic" even where a bench holds the drawn cell. The run folders show that hackle_int1 is the merged extraction in every bench of that configuration. In hackle_int1.toml, DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass. All five planted faults are caught: mim_unit fails LVS, bias_startup_dead fails bias_startup, dh_even_chain fails single_threshold, reset_count fails logic_bench, and dh_delay_cap (a DH delay capacitor about ten times too large) fails sndr at ss_cold (66.3 dB).
+signoff's table labels the rows of the models configuration "met on the schematic" even where a bench holds the drawn cell. The run folders show that hackle_int1 is the merged extraction in every bench of that configuration. In hackle_int1.toml, DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass. All six planted faults are caught: mim_unit fails LVS, bias_startup_dead fails bias_startup, dh_even_chain fails single_threshold, reset_count fails logic_bench (457 failures), dec_width (decimator registers sized for R = 128 only) fails logic_bench through its R = 256 words (44 failures), and dh_delay_cap (a DH delay capacitor about ten times too large) fails sndr at ss_cold (66.3 dB).
 
 ### The first integrator redesigned for margin
 
@@ -76,19 +76,19 @@ Only hackle_int1 is drawn. The second integrator, the quantizer, the bias, the c
 
 ### CI time
 
-.ci/run on a clean clone with an empty HOME, on this machine's 8 CPUs with nothing else running, before (3b645d8) and after (ce50f31) the redesign. Both ended in SIGNOFF PASS for both configurations with every planted fault caught. Run-minutes are each run's wall time from its deck to its last file, eight runs at a time. doc/notes.md (Run times) has the earlier profile and attempts.
+.ci/run on a clean clone under /tmp/ci/Clean_Clone with an empty HOME, on this machine's 8 CPUs with nothing else running, before (ce50f31) and after (04b9e14) the decimator and the sequencer's channels. Both ended in SIGNOFF PASS for both configurations with every planted fault caught. Run-minutes are each run's wall time from its deck to its last file, eight runs at a time. doc/notes.md (Run times) has the earlier profiles, a first run of the decimator that took 32 min 31 s, and what was changed.
 
 | | before | after |
 |---|---|---|
-| .ci/run, wall | 21 min 15 s | 24 min 20 s |
-| .ci/run, user CPU time | 140.0 CPU-minutes | 155.9 CPU-minutes |
-| make test / spec step of hackle.toml / its faults | 1274 / 1114 / 144 s | 1458 / 1168 / 275 s |
-| convert: 39 runs, run-minutes, longest run | 97.1, 161 s | 103.2, 167 s |
-| agreement: 9 runs | 26.9, 188 s | 28.0, 196 s |
-| model: 3 runs | 3.8, 77 s | 7.0, 142 s |
-| int_step: 1 run (the project's int1_cm_release at ss_cold) | not run | 2.3, 135 s |
-| bounce: 3 runs | 7.0, 218 s | 7.0, 216 s |
-| flow, clkgen, powerdown, loops, bias_startup, logic: 15 runs | 2.3, 66 s | 2.4, 67 s |
+| .ci/run, wall | 24 min 20 s | 27 min 56 s |
+| .ci/run, user CPU time | 155.9 CPU-minutes | 168.6 CPU-minutes |
+| make test / spec step of hackle.toml / its faults | 1458 / 1168 / 275 s | 1675 / 1394 / 263 s |
+| convert: 39 runs, run-minutes, longest run | 103.2, 167 s | 112.0, 426 s (tt, +0.25, to the first word) |
+| agreement: 9 runs | 28.0, 196 s | 28.5, 216 s |
+| model: 3 runs | 7.0, 142 s | 5.8, 117 s |
+| int_step: 1 run | 2.3, 135 s | 2.1, 128 s |
+| bounce: 3 runs | 7.0, 216 s | 8.2, 241 s |
+| flow, clkgen, powerdown, loops, bias_startup, logic: 15 runs | 2.4, 67 s | 5.9, 268 s (flow) |
 
 ## Use
 

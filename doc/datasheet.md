@@ -62,7 +62,7 @@ The decimator (rtl/hackle_dec.sv) is a Hogenauer sinc3 filter. It starts on the 
 
     WORD = clamp(floor((S + 2^(k-1)) / 2^k), -32768, 32767),  k = 3 log2 R - 15
 
-so WORD / 32768 is the weighted mean of the bits in full scale, rounded to 16 bits, and a stream of ones gives 32767 rather than a wrapped value. For example, an input of +0.25 of full scale gives words near 8192. The first word comes 3R bits after VALID rises, when its whole window lies after the restart, and then one every R bits. WORD_VALID is high for the clock period after the edge that loads a word, and WORD, CH and OVR hold until the next word. tools/sinc3.py computes the same words from a recorded bitstream, and the word bench checks the first word on transistors against it.
+so WORD / 32768 is the weighted mean of the bits in full scale, rounded to 16 bits, and a stream of ones gives 32767 rather than a wrapped value. For example, an input of +0.25 of full scale gives words near 8192. The first word comes 3R bits after VALID rises, when its whole window lies after the restart, and then one every R bits. WORD_VALID is high for the clock period after the edge that loads a word, and WORD, CH and OVR hold until the next word. tools/sinc3.py computes the same words from a recorded bitstream, and the convert run at tt checks the first word on transistors against it.
 
 | OSR | R | k | word rate | first word after VALID | droop at 1 / 2 / 5 kHz | first notches |
 |---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ so WORD / 32768 is the weighted mean of the bits in full scale, rounded to 16 bi
 
 The droop and notches are those of the decimator's own impulse response, recovered tap by tap from the RTL in Icarus by tools/dec_response.py, which also draws doc/decimator_response.png. The usable band of the words is about DC to 2 kHz at R = 128, which suits laser bias, received power and temperature. Because the sinc3 removes most of the shaped noise near 10 kHz, the words are cleaner than the bitstream's 10 kHz band (Performance gives the figures).
 
-OVR is set with a word above 15728 or below -15728, which is 0.48 of full scale. The loop is shown to convert from -0.5 to +0.5 of full scale (convert's dc_transfer at -0.5, 0 and +0.5 at every corner with mismatch, and the model's -6 dBFS sine), within 0.02 of full scale, so a word past 0.48 may come from an input past that range. Note that the crests of a full -6 dBFS sine reach the limit, so OVR is set on 52 of the 522 words of the model's sine at R = 128 and on none at R = 256, where the droop is larger.
+OVR is set with a word above 15728 or below -15728, which is 0.48 of full scale. The loop is shown to convert from -0.5 to +0.5 of full scale (convert's dc_transfer at -0.5, 0 and +0.5 at every corner with mismatch, and the model's -6 dBFS sine), within 0.02 of full scale, so a word past 0.48 may come from an input past that range. Note that the crests of a full -6 dBFS sine reach the limit, so OVR is set on 52 of the 522 words of the model's sine at R = 128 and on none at R = 256, where the droop is larger (the model runs of the sign-off run under Performance, at every corner).
 
 ### Channels and scanning
 
@@ -83,7 +83,7 @@ SEL, SCAN and OSR may come from another clock domain. Each passes two flip-flops
 | SEL, SCAN or OSR changed | 50 to 51 clocks after the pin's edge, 19.5 to 19.9 us | 434 to 435 / 818 to 819 clocks after the edge |
 | next channel of a scan | 49 clocks after the previous word | 433 / 817 clocks after the previous word, 169.1 / 319.1 us |
 
-A scan of the four channels takes 1732 clocks (677 us) at R = 128 and 3268 clocks (1.28 ms) at R = 256. The logic bench (tb/hackle_digital_tb.sv) checks each of these timings around the model, every word against the sinc3 of its own bits, and every tag.
+A scan of the four channels takes 1732 clocks (677 us) at R = 128 and 3268 clocks (1.28 ms) at R = 256. The logic bench (tb/hackle_digital_tb.sv) checks these sequences clock by clock around the model, against its own account of the sequencer, and checks every word against the sinc3 of its own bits and every tag.
 
 ### Power-down
 
@@ -99,13 +99,13 @@ The digital part draws VDDD leakage in power-down, plus the switching of the seq
 
 ## Performance
 
-Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signoff run signoff/hackle_int1.toml` beside it), made on 2026-12-26 by .ci/run on a clean clone of ce50f31 with an empty HOME. Its verdict was SIGNOFF PASS for both configurations. Later commits changed documents and plots only. A row's worst figure is over the corners it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The source column says what was simulated: "extracted" where the bench holds hackle_int1 as Magic's extraction of its layout, with each device's fingers merged back into one instance by layout/merge_fingers.py, and the other blocks as schematics with estimated wire loads, "schematic" where no drawn block is in the bench, and "model" where the figure comes from the real-number model with parameters from transistor runs at the same corner. signoff's own table says "met on the schematic" for every row of this configuration, including those whose benches hold the extracted int1.
+Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signoff run signoff/hackle_int1.toml` beside it), made on 2026-12-26 by .ci/run on a clean clone of 04b9e14 with an empty HOME. Its verdict was SIGNOFF PASS for both configurations. Later commits changed documents and plots only. A row's worst figure is over the corners it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The source column says what was simulated: "extracted" where the bench holds hackle_int1 as Magic's extraction of its layout, with each device's fingers merged back into one instance by layout/merge_fingers.py, and the other blocks as schematics with estimated wire loads, "schematic" where no drawn block is in the bench, and "model" where the figure comes from the real-number model with parameters from transistor runs at the same corner. signoff's own table says "met on the schematic" for every row of this configuration, including those whose benches hold the extracted int1.
 
 | row | limit | worst figure | at | source | bench |
 |---|---|---|---|---|---|
 | function_tt: error at +0.25 of full scale, tt | at most 0.02 of full scale | 0.0014 | tt | extracted | convert |
 | function: error at +0.25 of full scale | at most 0.02 of full scale | 0.0014 | tt, ff_hot | extracted | convert |
-| dc_transfer: error at -0.5, 0, +0.5, four mismatch samples | at most 0.02 of full scale | 0.0029 | ff_hot, +0.5, sample 3 | extracted | convert |
+| dc_transfer: error at -0.5, 0, +0.5, four mismatch samples | at most 0.02 of full scale | 0.0024 | tt, +0.5, sample 3 | extracted | convert |
 | wakeup: PD release to VALID | at most 20 us | 19.53 us | tt | extracted | convert |
 | active_power | at most 0.55 mW | 0.328 mW | tt | extracted | convert |
 | powerdown_current | at most 1 uA | 0.019 uA | ff_hot | extracted | powerdown |

@@ -252,6 +252,8 @@ The SNDR moves by up to 0.56 dB. Running the model with the earlier parameters a
 
 **CI with the decimator over its half hour.** .ci/run on a clean clone of 8fce11d under /tmp/ci/Clean_Clone, with an empty HOME, on this machine's 8 CPUs with nothing else running, ended in SIGNOFF PASS for both configurations with every fault caught, dec_width among them, but took 32 min 31 s and 171.1 CPU-minutes (make test 1950 s: spec step of hackle.toml 1510 s, its faults 422 s). Two things set the wall time. The first word was then a bench of its own, a 180 us conversion at tt (422 s) with project rows only, and signoff starts the runs of the locked rows first, so it started 1086 s into the spec step and ended 198 s after every other run. The fifth fault left each fault one core, because signoff shares the eight cores among the faults, so dh_delay_cap ran the model bench at its three corners one after another, each with its block runs in a row. Two changes followed. The convert run at tt and +0.25 of full scale, which the locked function_tt row starts among the first, now goes on to the first word, so the word rows share it and the separate run, whose first 73 us repeated that conversion, is gone. The model bench runs its block decks three at a time, longest first, each in a folder of its own, which took one model run at ff_hot from about 145 s to 95 s in a `signoff sim` beside a conversion, with every figure unchanged to the printed digit. No row, sample, corner, input or fault was dropped.
 
+**CI with the decimator inside its half hour.** .ci/run on a clean clone of 04b9e14 under /tmp/ci/Clean_Clone, with an empty HOME, on the same machine with nothing else running: 27 min 56 s and 168.6 CPU-minutes of user time (make test 1675 s: spec step of hackle.toml 1394 s, its faults 263 s), with SIGNOFF PASS for both configurations and all six faults caught. These are the figures before the input multiplexer. The conversion at tt and +0.25 now runs for 426 s from the start of the spec step, the five faults took 263 s (dh_delay_cap's three model runs took 86 s at tt and 168 and 174 s at ss_cold and ff_hot, which overlapped), and the spec step ends on the flow, which starts 1124 s in and runs 268 s against 67 s for the sequencer alone. Against the first run of the decimator, the run-minutes of the spec step fell from 164.8 to 162.4. The worst dc_transfer moved from 0.0029 (ff_hot, +0.5, sample 3) to 0.0024 (tt, +0.5, sample 3): the macro netlist gained the new pins, bridges and loads, the solver takes other time points, and the loop can carry that into a bit, as the finger merge did (above).
+
 ## Open points
 
 ### Clock phases
