@@ -281,3 +281,10 @@ convert once flipped the quantizer on a long time step (tt_cold, in an earlier c
 - Power-down was checked only in a scratch run: 0.9 nA from VDDA at ff_hot with pd high, ibias off and clk held high, with every inverter input of the trigger and its chain at a rail.
 - With the real bias in place of the bench's first current sources, the lock window spans 36.0 ns at ff_hot to 120.2 ns at ss_cold (bounce, in the whole signoff run), against 25 to 150 ns. The ss_cold figure was 84 ns with the earlier sources. Over the crossings it spans 27.6 ns (ff, 85 C, 1.62 V) to 135.1 ns (ff, -40 C, 1.98 V, high resistors), in doc/crossings.md.
 - At that longest window a switch kick at the start of ph1 can flip the trigger when v2 sits within about 2 mV of the threshold, and a bit then reaches the DFF wrong in one to four of eight tries, at tt as often as at the crossing, so the long lock is not the cause (lock_edge and lock_kick in crossings/hackle_lock_case.toml, case D3 in doc/design_review.rst). No such bit was seen in 512 converted bits at either corner. v2 still moves by up to 1.9 mV in ph1 at the crossing, so those benches compare the retimed bit with v2 at both ends of ph1. The first kick measurement also counted the trigger's kickback onto the preamplifier inputs, and it now reads only the first 30 ns of ph1.
+
+### Decimator and channel sequencer
+
+- The flow's leakage report gives hackle_digital 17.6 uW on VDDD in power-down at the fast library at 100 C (about 9 uA), against 7.3 nW at typical. The specification's power-down row covers the analog supply only, so no row holds this figure. The switching of the sequencer's flip-flops and clock tree while CLK runs in power-down is not estimated.
+- The input multiplexer is not built. sel[3:0] ends on its wire load in ip/hackle.spice, every channel converts VINP and VINN, and the channel change, crosstalk and per-channel DC transfer are not simulated on transistors. The logic bench maps sel to the model's input instead.
+- The first word is checked on transistors at tt only, at +0.25 of full scale with SEL = 2 and R = 128. Words at R = 256, a scan and a channel change run only in the logic bench around the model.
+- convert goes on to the first word wherever it runs at +0.25 of full scale and 1.8 V, so the four 1.8 V corners of crossings/hackle_crossings.toml (`make crossings`, outside CI) also run to 180 us. That configuration reads no word figure.
