@@ -145,7 +145,7 @@ The model's SNDR is 83.0 dB at tt and 83.7 dB at ss_cold. The planted faults wer
 
 ### Words and the digital block
 
-The words of the model's -6 dBFS 1 kHz sine, put through the RTL decimator in Icarus, beat the bitstream's 10 kHz band at every corner, because the sinc3 takes out the shaped noise near 10 kHz. Each record is whole words over the same 26 periods of the tone (520 words at R = 128, 260 at R = 256), with the window and bins of sndr_db. The model bench also checks every word against tools/sinc3.py, exactly.
+The figures below come from the model bench of the sign-off run above, at each corner (model, with parameters from transistor runs on the extracted int1). The words of the model's -6 dBFS 1 kHz sine, put through the RTL decimator in Icarus, beat the bitstream's 10 kHz band at every corner, because the sinc3 takes out the shaped noise near 10 kHz. Each record is whole words over the same 26 periods of the tone (520 words at R = 128, 260 at R = 256), with the window and bins of sndr_db. The model bench also checks every word against tools/sinc3.py, exactly.
 
 | corner | bitstream, 10 kHz | words, R = 128 | words, R = 256 | gain at R = 128 |
 |---|---|---|---|---|
@@ -153,9 +153,9 @@ The words of the model's -6 dBFS 1 kHz sine, put through the RTL decimator in Ic
 | ss_cold | 83.7 dB | 86.5 dB | 90.7 dB | +2.8 dB |
 | ff_hot | 82.1 dB | 85.9 dB | 90.2 dB | +3.8 dB |
 
-On transistors the first word after PD release at +0.25 of full scale came 169.53 us after the release, as 8157 (0.2489 of full scale), on channel 2 with OVR low, and equal to tools/sinc3.py's word of the 384 bits that the same run put on DATA.
+In the convert run at tt and +0.25 of full scale of the same sign-off run (extracted int1, the other blocks as schematics, hackle_digital co-simulated), the first word after PD release came 169.53 us after the release, as 8157 (0.2489 of full scale), on channel 2 with OVR low, and equal to tools/sinc3.py's word of the 384 bits that the same run put on DATA.
 
-The flow builds hackle_digital (the sequencer and the decimator, 209 flip-flops and one sky130_fd_sc_hd__dlclkp_1) on sky130_fd_sc_hd. Its figures come from the flow's own reports.
+The flow builds hackle_digital (the sequencer and the decimator, 209 flip-flops and one sky130_fd_sc_hd__dlclkp_1) on sky130_fd_sc_hd. Its figures come from the flow's own reports in the flow run of the same sign-off run.
 
 | figure | value |
 |---|---|

@@ -18,6 +18,8 @@ Each entry is a failure met while designing, with its cause and its fix, followe
 
 **The word check could not reach its record.** tools/sinc3.py, the post script of the first-word check, read word_bits.txt from the folder it was started in. signoff starts a post script in the project's root, while the deck writes its record in the run folder, so the exact check would have failed on a missing file. The script now reads $SIGNOFF_DIR/word_bits.txt when no file is given, as tools/mean_code.py does, and tests/test_sinc3.py covers both.
 
+**The first word read from a plot that did not hold it.** When the word check first moved into the convert run at tt, every row of that run failed with "no such vector as 'v(word_valid)'". The deck's wake-up trace for the datasheet runs `linearize`, which makes a new plot of only the traced vectors the current one, and the word measures came after it. The trace now comes last in the control block, and the `signoff sim` of convert at tt then met every row of that run.
+
 **The planted reset fault stopped applying.** tests/faults/reset_count.patch carried the context of the old sequencer's port list, which the channel inputs changed, so patch applied it only with fuzz. Both sequencer and decimator patches are now regenerated from the files they patch.
 
 **Two holes in the first logic bench.** A copy of the sequencer that took SEL as a channel change while SCAN was high passed the first cut of the bench, and so did a copy whose OVR limit was off by one. The bench now changes SEL during a scan, where no restart may follow, and feeds four streams whose first words are exactly +-15728 and +-15729. Both copies now fail it. These were runs of the bench on scratch copies of the RTL, which the project does not keep.
