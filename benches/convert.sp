@@ -32,12 +32,36 @@ crefn vrefn 0 100p
 vcm_src vcm_b 0 0.90
 rcm vcm_b vcm 50
 ccm vcm 0 100p
-vinp_src vinp_b 0 {0.90 + 0.4*vin_fs}
-rinp vinp_b vinp 1k
-cinp vinp 0 5p
-vinn_src vinn_b 0 {0.90 - 0.4*vin_fs}
-rinn vinn_b vinn 1k
-cinn vinn 0 5p
+* Channels through their own source impedances. The converted channel follows
+* the input, so the rows' inputs convert on every channel: -0.5 on channel 0,
+* 0 on channel 3 (the zero channel, both sides at VCM inside the macro), +0.5 on
+* channel 1, and +0.25 (function, wakeup, active_power, word rows) on channel 2,
+* away from the sequencer's reset value. The other channels sit at the opposite
+* level, or at +0.5 beside channel 3.
+.param ch={vin_fs < -0.25 ? 0 : vin_fs > 0.375 ? 1 : vin_fs > 0.125 ? 2 : 3}
+.param vin_other={vin_fs == 0 ? 0.5 : 0 - vin_fs}
+.param vin0_fs={ch == 0 ? vin_fs : vin_other}
+.param vin1_fs={ch == 1 ? vin_fs : vin_other}
+.param vin2_fs={ch == 2 ? vin_fs : vin_other}
+.csparam ch={ch}
+vin0p_src vin0p_b 0 {0.90 + 0.4*vin0_fs}
+rin0p vin0p_b vin0p 1k
+cin0p vin0p 0 5p
+vin0n_src vin0n_b 0 {0.90 - 0.4*vin0_fs}
+rin0n vin0n_b vin0n 1k
+cin0n vin0n 0 5p
+vin1p_src vin1p_b 0 {0.90 + 0.4*vin1_fs}
+rin1p vin1p_b vin1p 1k
+cin1p vin1p 0 5p
+vin1n_src vin1n_b 0 {0.90 - 0.4*vin1_fs}
+rin1n vin1n_b vin1n 1k
+cin1n vin1n 0 5p
+vin2p_src vin2p_b 0 {0.90 + 0.4*vin2_fs}
+rin2p vin2p_b vin2p 1k
+cin2p vin2p 0 5p
+vin2n_src vin2n_b 0 {0.90 - 0.4*vin2_fs}
+rin2n vin2n_b vin2n 1k
+cin2n vin2n 0 5p
 
 * clock with a rising edge at t_edge, PD released 1 ns after it
 vclk_src clk_b 0 pulse(0 {vddd} {t_edge - 7*period - 0.5n} 1n 1n {period/2 - 1n} {period})
@@ -45,18 +69,19 @@ rclk clk_b clk 1k
 vpd_src pd_b 0 pwl(0 0 {t_ramp} {vddd} {t_release} {vddd} {t_release + 1n} 0)
 rpd pd_b pd 1k
 
-* SEL held at 2 (temperature) through power-down, away from the sequencer's
-* reset value, so that the release must not count as a channel change
-vsel1_src sel1_b 0 pwl(0 0 {t_ramp} {vddd})
+* SEL set to the channel through power-down
+.param sel1_on={ch >= 2 ? 1 : 0}
+.param sel0_on={ch == 1 || ch == 3 ? 1 : 0}
+vsel1_src sel1_b 0 pwl(0 0 {t_ramp} {vddd*sel1_on})
 rsel1 sel1_b sel1 1k
-vsel0_src sel0_b 0 0
+vsel0_src sel0_b 0 pwl(0 0 {t_ramp} {vddd*sel0_on})
 rsel0 sel0_b sel0 1k
 vscan_src scan_b 0 0
 rscan scan_b scan 1k
 vosr_src osr_b 0 0
 rosr osr_b osr 1k
 
-xdut vdda vssa vddd vssd clk pd vinp vinn vrefp vrefn vcm sel1 sel0 scan osr data valid
+xdut vdda vssa vddd vssd clk pd vin0p vin0n vin1p vin1n vin2p vin2n vrefp vrefn vcm sel1 sel0 scan osr data valid
 + word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
 + word1 word0 word_valid ch1 ch0 ovr hackle
 .include $ROOT/benches/digital_loads.inc
@@ -71,7 +96,11 @@ cvalid valid 0 20f
 * XSPICE bridges cut the truncation-error tolerance to 1, which more than
 * doubles the run time; the analog default of 7 gave the same wake-up time
 * and power to four digits at tt. KLU takes a further 25% off against Sparse.
-.option xtrtol=7 klu
+* Device bypass skips a device whose terminal voltages moved by less than the
+* tolerances since its last evaluation, such as the multiplexer's unselected
+* channels: 14% less CPU at ss_cold, +0.25, the same power to 0.05% and wake-up
+* time to the printed digit, and a mean one bit weight apart (doc/notes.md).
+.option xtrtol=7 klu bypass=1
 
 * The run at tt and +0.25 of full scale, which the function_tt row reads, goes
 * on to the decimator's first word, 3R = 384 clocks after VALID and about
@@ -83,6 +112,8 @@ if word_run
 else
   tran 5n 73.2u
 end
+
+echo "channel = $&ch"
 
 * wake-up
 meas tran t_valid when v(valid)={vdd/2} rise=1

@@ -35,12 +35,25 @@ crefn vrefn 0 100p
 vcm_src vcm_b 0 0.90
 rcm vcm_b vcm 50
 ccm vcm 0 100p
-vinp_src vinp_b 0 {0.90 + 0.4*vin_fs}
-rinp vinp_b vinp 1k
-cinp vinp 0 5p
-vinn_src vinn_b 0 {0.90 - 0.4*vin_fs}
-rinn vinn_b vinn 1k
-cinn vinn 0 5p
+* channel 0 converts; channels 1 and 2 sit at the opposite level
+vin0p_src vin0p_b 0 {0.90 + 0.4*vin_fs}
+rin0p vin0p_b vin0p 1k
+cin0p vin0p 0 5p
+vin0n_src vin0n_b 0 {0.90 - 0.4*vin_fs}
+rin0n vin0n_b vin0n 1k
+cin0n vin0n 0 5p
+vin1p_src vin1p_b 0 {0.90 - 0.4*vin_fs}
+rin1p vin1p_b vin1p 1k
+cin1p vin1p 0 5p
+vin1n_src vin1n_b 0 {0.90 + 0.4*vin_fs}
+rin1n vin1n_b vin1n 1k
+cin1n vin1n 0 5p
+vin2p_src vin2p_b 0 {0.90 - 0.4*vin_fs}
+rin2p vin2p_b vin2p 1k
+cin2p vin2p 0 5p
+vin2n_src vin2n_b 0 {0.90 + 0.4*vin_fs}
+rin2n vin2n_b vin2n 1k
+cin2n vin2n 0 5p
 
 * clock with a rising edge at t_edge, PD released 1 ns after it
 vclk_src clk_b 0 pulse(0 {vddd} {t_edge - 7*period - 0.5n} 1n 1n {period/2 - 1n} {period})
@@ -48,7 +61,7 @@ rclk clk_b clk 1k
 vpd_src pd_b 0 pwl(0 0 {t_ramp} {vddd} {t_release} {vddd} {t_release + 1n} 0)
 rpd pd_b pd 1k
 
-* channel pins held low
+* SEL pins held low: channel 0
 vsel1_src sel1_b 0 0
 rsel1 sel1_b sel1 1k
 vsel0_src sel0_b 0 0
@@ -58,7 +71,7 @@ rscan scan_b scan 1k
 vosr_src osr_b 0 0
 rosr osr_b osr 1k
 
-xdut vdda vssa vddd vssd clk pd vinp vinn vrefp vrefn vcm sel1 sel0 scan osr data valid
+xdut vdda vssa vddd vssd clk pd vin0p vin0n vin1p vin1n vin2p vin2n vrefp vrefn vcm sel1 sel0 scan osr data valid
 + word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
 + word1 word0 word_valid ch1 ch0 ovr hackle
 .include $ROOT/benches/digital_loads.inc

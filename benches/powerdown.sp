@@ -25,10 +25,20 @@ crefn vrefn 0 100p
 vcm_src vcm_b 0 0.90
 rcm vcm_b vcm 50
 ccm vcm 0 100p
-vinp_src vinp_b 0 1.0
-rinp vinp_b vinp 1k
-vinn_src vinn_b 0 0.8
-rinn vinn_b vinn 1k
+* channels at the ends of the input range, so that the held switches and
+* their bootstraps see their largest voltages
+vin0p_src vin0p_b 0 1.3
+rin0p vin0p_b vin0p 1k
+vin0n_src vin0n_b 0 0.5
+rin0n vin0n_b vin0n 1k
+vin1p_src vin1p_b 0 0.5
+rin1p vin1p_b vin1p 1k
+vin1n_src vin1n_b 0 1.3
+rin1n vin1n_b vin1n 1k
+vin2p_src vin2p_b 0 1.0
+rin2p vin2p_b vin2p 1k
+vin2n_src vin2n_b 0 0.8
+rin2n vin2n_b vin2n 1k
 
 * clock keeps running, PD stays high
 vclk_src clk_b 0 pulse(0 {vddd} 0.2u 1n 1n {period/2 - 1n} {period})
@@ -46,7 +56,7 @@ rscan scan_b scan 1k
 vosr_src osr_b 0 0
 rosr osr_b osr 1k
 
-xdut vdda vssa vddd vssd clk pd vinp vinn vrefp vrefn vcm sel1 sel0 scan osr data valid
+xdut vdda vssa vddd vssd clk pd vin0p vin0n vin1p vin1n vin2p vin2n vrefp vrefn vcm sel1 sel0 scan osr data valid
 + word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
 + word1 word0 word_valid ch1 ch0 ovr hackle
 .include $ROOT/benches/digital_loads.inc

@@ -1,9 +1,11 @@
 * hackle macro: analog core, and the sequencer and decimator in co-simulation
-.subckt hackle vdda vssa vddd vssd clk pd vinp vinn vrefp vrefn vcm sel1 sel0 scan osr
+.subckt hackle vdda vssa vddd vssd clk pd vin0p vin0n vin1p vin1n vin2p vin2n vrefp vrefn vcm
++ sel1 sel0 scan osr
 + data valid word15 word14 word13 word12 word11 word10 word9 word8
 + word7 word6 word5 word4 word3 word2 word1 word0 word_valid ch1 ch0 ovr
 
-xcore vdda vssa clk vinp vinn vrefp vrefn vcm bias_en clk_en int_rst data hackle_core
+xcore vdda vssa clk vin0p vin0n vin1p vin1n vin2p vin2n vrefp vrefn vcm
++ mux_sel3 mux_sel2 mux_sel1 mux_sel0 bias_en clk_en int_rst data hackle_core
 
 * digital inputs
 * A single threshold at half the supply: with a band between in_low and in_high
@@ -58,8 +60,7 @@ rword_valid word_valid_o word_valid 1k
 rovr ovr_o ovr 1k
 
 * wire loads inside the macro
-* mux_sel3 to mux_sel0 reach no analog block until the input multiplexer is
-* built, so they end here on their wire load.
+* mux_sel3 to mux_sel0 run to the input multiplexer's gates in the core.
 cw_bias_en bias_en vssd 10f
 cw_clk_en clk_en vssd 10f
 cw_int_rst int_rst vssd 10f

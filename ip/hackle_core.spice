@@ -1,5 +1,6 @@
 * hackle analog core
-.subckt hackle_core vdda vssa clk vinp vinn vrefp vrefn vcm bias_en clk_en int_rst data
+.subckt hackle_core vdda vssa clk vin0p vin0n vin1p vin1n vin2p vin2n vrefp vrefn vcm sel3 sel2 sel1 sel0
++ bias_en clk_en int_rst data
 
 * bias and power-down levels
 xbias vdda vssa bias_en pd pdb ib_int1 ib_int2 ib_quant hackle_bias
@@ -7,8 +8,11 @@ xbias vdda vssa bias_en pd pdb ib_int1 ib_int2 ib_quant hackle_bias
 * clock phases
 xclk vdda vssa clk clk_en ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb hackle_clkgen
 
+* input multiplexer, in front of int1's own input switches
+xmux vdda vssa vin0p vin0n vin1p vin1n vin2p vin2n vcm sel3 sel2 sel1 sel0 ph1 pdb mxp mxn hackle_mux
+
 * first integrator, loop closed at oa = out
-xint1 vdda vssa vinp vinn vrefp vrefn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb d db int_rst
+xint1 vdda vssa mxp mxn vrefp vrefn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb d db int_rst
 + v1p v1n v1p v1n vx1p vx1n cmc1 ib_int1 hackle_int1
 
 * second integrator
@@ -32,6 +36,8 @@ cw_ph2e ph2e vssa 40f
 cw_ph2eb ph2eb vssa 40f
 cw_d d vssa 20f
 cw_db db vssa 20f
+cw_mxp mxp vssa 10f
+cw_mxn mxn vssa 10f
 cw_v1p v1p vssa 10f
 cw_v1n v1n vssa 10f
 cw_v2p v2p vssa 10f

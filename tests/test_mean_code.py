@@ -107,6 +107,14 @@ def test_command_catches_wrong_input():
     assert values["error_fs"] == pytest.approx(0.15, abs=0.002)
 
 
+def test_command_names_the_error_as_asked():
+    result = run(str(CASES / "ideal_u0p3.txt"), "--start", "32", "--input", "0.15",
+                 "--error-name", "channel_change_fs")
+    values = figures(result.stdout)
+    assert values["channel_change_fs"] == pytest.approx(0.15, abs=0.002)
+    assert "error_fs" not in values
+
+
 def test_post_mode_reads_the_run_folder(tmp_path):
     bits = ideal_loop(-0.25, 160)[32:]
     (tmp_path / "bits.txt").write_text("# vin_fs -0.25\n" + " ".join(map(str, bits)) + "\n")

@@ -72,6 +72,7 @@ def main(argv=None):
     parser.add_argument("--start", type=int, default=0, help="bits skipped before the block")
     parser.add_argument("--count", type=int, default=BLOCK, help="bits averaged")
     parser.add_argument("--input", type=float, help="input in full scale; prints error_fs")
+    parser.add_argument("--error-name", default="error_fs", help="name of the printed error (default error_fs)")
     args = parser.parse_args(argv)
 
     path = args.file
@@ -98,7 +99,7 @@ def main(argv=None):
 
     print(f"mean_fs = {mean:.6f}")
     if expected is not None:
-        print(f"error_fs = {abs(mean - expected):.6f}")
+        print(f"{args.error_name} = {abs(mean - expected):.6f}")
     return 0
 
 

@@ -1,0 +1,186 @@
+hackle crosstalk: input multiplexer and int1's sampling network, a few clocks
+
+* The multiplexer drives int1 as in the core, through a 0 V ammeter on each
+* side. Each channel has the source impedance of convert (1 kOhm, 5 pF), and
+* VCM, which channel 3 samples, its 50 Ohm and 100 pF. The sampled value is the
+* differential voltage across Cs1, (bp - tp) p less n, read where ph1e starts
+* to fall and the top plate opens, so it is the charge the channel delivers
+* over Cs1. The bit alternates each clock, so the bottom plates start each
+* ph1 from the opposite reference on odd and even clocks.
+*
+* clock n starts at n*tclk; selections change and inputs step in the middle of
+* the ph2 before a clock
+*   n  0..5   channel 0 selected, every channel at 0; int1 in reset for n < 4
+*   n  6..9   channel 1                   read n = 5, 9, 13, 17: channel-to-
+*   n 10..13  channel 2                   channel offset against channel 3
+*   n 14..17  channel 3
+*   n 18..25  channel 0 at 0; channel 1 steps by +0.5 of full scale in the ph2
+*             of clock 22: crosstalk from samples 21, 22 to 23, 24. On-resistance
+*             at 0.9 V in clock 24.
+*   n 26..29  channel 2 at +1.0 (1.3 V and 0.5 V), stepped in the ph2 of clock
+*             25: on-resistance at VREFP and VREFN in clock 28.
+
+.param tclk=390.625n
+.param thalf=195.3125n
+.csparam tclk={tclk}
+.csparam thalf={thalf}
+.csparam vdd={vdd}
+
+* supplies and references
+vdda_src vdda 0 {vdd}
+vrefp_src refp_s 0 1.3
+rrefp refp_s refp 50
+crefp refp 0 100p
+vrefn_src refn_s 0 0.5
+rrefn refn_s refn 50
+crefn refn 0 100p
+vcm_src vcm_s 0 0.9
+rcm vcm_s vcm 50
+ccm vcm 0 100p
+
+* channels; channel 1 steps to +0.5, channel 2 to +1.0 of full scale
+vin0p_src in0p_s 0 0.9
+rin0p in0p_s vin0p 1k
+cin0p vin0p 0 5p
+vin0n_src in0n_s 0 0.9
+rin0n in0n_s vin0n 1k
+cin0n vin0n 0 5p
+vin1p_src in1p_s 0 pwl(0 0.9 {22*tclk+0.75*tclk} 0.9 {22*tclk+0.75*tclk+1n} 1.1)
+rin1p in1p_s vin1p 1k
+cin1p vin1p 0 5p
+vin1n_src in1n_s 0 pwl(0 0.9 {22*tclk+0.75*tclk} 0.9 {22*tclk+0.75*tclk+1n} 0.7)
+rin1n in1n_s vin1n 1k
+cin1n vin1n 0 5p
+vin2p_src in2p_s 0 pwl(0 0.9 {25*tclk+0.75*tclk} 0.9 {25*tclk+0.75*tclk+1n} 1.3)
+rin2p in2p_s vin2p 1k
+cin2p vin2p 0 5p
+vin2n_src in2n_s 0 pwl(0 0.9 {25*tclk+0.75*tclk} 0.9 {25*tclk+0.75*tclk+1n} 0.5)
+rin2n in2n_s vin2n 1k
+cin2n vin2n 0 5p
+
+* one-hot selection from the sequencer's outputs, 1 kOhm and 1 ns edges
+vsel0_src sel0_s 0 pwl(0 {vdd} {6*tclk-0.25*tclk} {vdd} {6*tclk-0.25*tclk+1n} 0
++ {18*tclk-0.25*tclk} 0 {18*tclk-0.25*tclk+1n} {vdd} {26*tclk-0.25*tclk} {vdd} {26*tclk-0.25*tclk+1n} 0)
+rsel0 sel0_s sel0 1k
+vsel1_src sel1_s 0 pwl(0 0 {6*tclk-0.25*tclk} 0 {6*tclk-0.25*tclk+1n} {vdd}
++ {10*tclk-0.25*tclk} {vdd} {10*tclk-0.25*tclk+1n} 0)
+rsel1 sel1_s sel1 1k
+vsel2_src sel2_s 0 pwl(0 0 {10*tclk-0.25*tclk} 0 {10*tclk-0.25*tclk+1n} {vdd}
++ {14*tclk-0.25*tclk} {vdd} {14*tclk-0.25*tclk+1n} 0 {26*tclk-0.25*tclk} 0 {26*tclk-0.25*tclk+1n} {vdd})
+rsel2 sel2_s sel2 1k
+vsel3_src sel3_s 0 pwl(0 0 {14*tclk-0.25*tclk} 0 {14*tclk-0.25*tclk+1n} {vdd}
++ {18*tclk-0.25*tclk} {vdd} {18*tclk-0.25*tclk+1n} 0)
+rsel3 sel3_s sel3 1k
+vpdb_src pdb 0 {vdd}
+
+* two-phase clock as in int_step: 2 ns gaps, early phases fall 1.5 ns ahead
+vph1 ph1_s 0 pwl(0 0 2n 0 3n {vdd} {thalf-2n} {vdd} {thalf-1n} 0 {tclk} 0) r=0
+rph1 ph1_s ph1 1k
+vph1b ph1b_s 0 pwl(0 {vdd} 2n {vdd} 3n 0 {thalf-2n} 0 {thalf-1n} {vdd} {tclk} {vdd}) r=0
+rph1b ph1b_s ph1b 1k
+vph1e ph1e_s 0 pwl(0 0 2n 0 3n {vdd} {thalf-3.5n} {vdd} {thalf-2.5n} 0 {tclk} 0) r=0
+rph1e ph1e_s ph1e 1k
+vph1eb ph1eb_s 0 pwl(0 {vdd} 2n {vdd} 3n 0 {thalf-3.5n} 0 {thalf-2.5n} {vdd} {tclk} {vdd}) r=0
+rph1eb ph1eb_s ph1eb 1k
+vph2 ph2_s 0 pwl(0 0 {thalf+2n} 0 {thalf+3n} {vdd} {tclk-2n} {vdd} {tclk-1n} 0 {tclk} 0) r=0
+rph2 ph2_s ph2 1k
+vph2b ph2b_s 0 pwl(0 {vdd} {thalf+2n} {vdd} {thalf+3n} 0 {tclk-2n} 0 {tclk-1n} {vdd} {tclk} {vdd}) r=0
+rph2b ph2b_s ph2b 1k
+vph2e ph2e_s 0 pwl(0 0 {thalf+2n} 0 {thalf+3n} {vdd} {tclk-3.5n} {vdd} {tclk-2.5n} 0 {tclk} 0) r=0
+rph2e ph2e_s ph2e 1k
+vph2eb ph2eb_s 0 pwl(0 {vdd} {thalf+2n} {vdd} {thalf+3n} 0 {tclk-3.5n} 0 {tclk-2.5n} {vdd} {tclk} {vdd}) r=0
+rph2eb ph2eb_s ph2eb 1k
+
+* the bit alternates, high in the ph2 of even clocks; reset for four clocks
+vd d_s 0 pulse(0 {vdd} {0.25*tclk} 1n 1n {tclk-1n} {2*tclk})
+rd d_s d 1k
+vdb db_s 0 pulse({vdd} 0 {0.25*tclk} 1n 1n {tclk-1n} {2*tclk})
+rdb db_s db 1k
+vrst rst_s 0 pwl(0 {vdd} {4*tclk-0.25*tclk} {vdd} {4*tclk-0.25*tclk+1n} 0)
+rrst rst_s rst 1k
+* int1's bias pin, the 10 uA that hackle_bias gives it
+iib vdda ib 10u
+
+xmux vdda 0 vin0p vin0n vin1p vin1n vin2p vin2n vcm sel3 sel2 sel1 sel0 ph1 pdb mxp mxn hackle_mux
+* the core's wire loads between the multiplexer and int1
+cw_mxp mxp 0 10f
+cw_mxn mxn 0 10f
+vsense_p mxp mxp_i 0
+vsense_n mxn mxn_i 0
+xint1 vdda 0 mxp_i mxn_i refp refn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb d db rst
++ o1p o1n o1p o1n vx1p vx1n cmc1 ib hackle_int1
+* int2's input load on int1's outputs, estimated
+co1p o1p 0 1p
+co1n o1n 0 1p
+
+.save v(xint1.bp_p) v(xint1.bp_n) v(xint1.tp_p) v(xint1.tp_n) v(vin0p) v(vin0n) v(vin2p) v(vin2n)
++ i(vsense_p) i(vsense_n)
+.option klu
+.tran 0.5n {29.6*tclk}
+
+.control
+run
+let vs = (v(xint1.bp_p) - v(xint1.tp_p)) - (v(xint1.bp_n) - v(xint1.tp_n))
+
+* sampled value of clock n, full scale 0.8 V differential
+let fs = vector(30)
+let n = 0
+while n < 30
+  let t_read = n*tclk + thalf - 3.5n
+  meas tran s_now find vs at=$&t_read
+  let fs[n] = s_now/0.8
+  let n = n + 1
+end
+
+* channel-to-channel offset, each channel at 0 against channel 3
+let s3 = fs[17]
+let off0 = fs[5] - s3
+let off1 = fs[9] - s3
+let off2 = fs[13] - s3
+echo "zero_fs = $&s3"
+echo "offset0_fs = $&off0"
+echo "offset1_fs = $&off1"
+echo "offset2_fs = $&off2"
+
+* crosstalk: clocks of the same bit history before and after the step
+let x1 = abs(fs[23] - fs[21])
+let x2 = abs(fs[24] - fs[22])
+let xt = max(x1, x2)
+echo "crosstalk_fs = $&xt"
+let drift = abs(fs[22] - fs[20])
+echo "drift_before_fs = $&drift"
+
+* on-resistance of the multiplexer switch and int1's in series: the voltage from
+* the channel pin to the bottom plate over the current, where that voltage has
+* settled to 20 mV after the bottom plate left the opposite reference
+let dvp0 = v(vin0p) - v(xint1.bp_p)
+let dvn0 = v(vin0n) - v(xint1.bp_n)
+let dvp2 = v(vin2p) - v(xint1.bp_p)
+let dvn2 = v(vin2n) - v(xint1.bp_n)
+let t24 = 24*tclk
+let t28 = 28*tclk
+meas tran tm_p when dvp0=0.02 fall=1 td=$&t24
+meas tran im_p find i(vsense_p) at=tm_p
+meas tran tm_n when dvn0=-0.02 rise=1 td=$&t24
+meas tran im_n find i(vsense_n) at=tm_n
+meas tran th_p when dvp2=0.02 fall=1 td=$&t28
+meas tran ih_p find i(vsense_p) at=th_p
+meas tran tl_n when dvn2=-0.02 rise=1 td=$&t28
+meas tran il_n find i(vsense_n) at=tl_n
+let ron_mid_p = 0.02/im_p/1000
+let ron_mid_n = 0.02/(0 - im_n)/1000
+let ron_hi = 0.02/ih_p/1000
+let ron_lo = 0.02/(0 - il_n)/1000
+* a current of the wrong sign is no on-resistance, and fails the row
+if (im_p le 0) | (im_n ge 0) | (ih_p le 0) | (il_n ge 0)
+  echo "crosstalk: a switch current has the wrong sign"
+  let ron_mid_p = 1e6
+end
+let ron_mid = max(ron_mid_p, ron_mid_n)
+let ron = max(ron_mid, max(ron_hi, ron_lo))
+echo "ron_mid_kohm = $&ron_mid"
+echo "ron_vrefp_kohm = $&ron_hi"
+echo "ron_vrefn_kohm = $&ron_lo"
+echo "ron_kohm = $&ron"
+.endc
+.end
