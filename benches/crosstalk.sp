@@ -114,7 +114,7 @@ co1p o1p 0 1p
 co1n o1n 0 1p
 
 .save v(xint1.bp_p) v(xint1.bp_n) v(xint1.tp_p) v(xint1.tp_n) v(vin0p) v(vin0n) v(vin2p) v(vin2n)
-+ i(vsense_p) i(vsense_n)
++ i(vsense_p) i(vsense_n) i(vin0p_src) i(vin0n_src) i(vin2p_src) i(vin2n_src)
 .option klu
 .tran 0.5n {29.6*tclk}
 
@@ -182,5 +182,38 @@ echo "ron_mid_kohm = $&ron_mid"
 echo "ron_vrefp_kohm = $&ron_hi"
 echo "ron_vrefn_kohm = $&ron_lo"
 echo "ron_kohm = $&ron"
+
+* charge that a channel's source gives in one clock, from the end of one ph2 to
+* the next (a source's current is negative while it delivers), and its mean over
+* two clocks, one of each bit: channel 0 at 0.9 V (clocks 23, 24) and channel 2
+* at 1.3 V and 0.5 V (clocks 27, 28)
+let t_a = 23*tclk
+let t_b = 24*tclk
+let t_c = 25*tclk
+meas tran q0p_a integ i(vin0p_src) from=$&t_a to=$&t_b
+meas tran q0p_b integ i(vin0p_src) from=$&t_b to=$&t_c
+meas tran q0n_a integ i(vin0n_src) from=$&t_a to=$&t_b
+meas tran q0n_b integ i(vin0n_src) from=$&t_b to=$&t_c
+let t_a = 27*tclk
+let t_b = 28*tclk
+let t_c = 29*tclk
+meas tran q2p_a integ i(vin2p_src) from=$&t_a to=$&t_b
+meas tran q2p_b integ i(vin2p_src) from=$&t_b to=$&t_c
+meas tran q2n_a integ i(vin2n_src) from=$&t_a to=$&t_b
+meas tran q2n_b integ i(vin2n_src) from=$&t_b to=$&t_c
+let q_mid = max(max(abs(q0p_a), abs(q0p_b)), max(abs(q0n_a), abs(q0n_b)))*1e12
+let q_hi = max(abs(q2p_a), abs(q2p_b))*1e12
+let q_lo = max(abs(q2n_a), abs(q2n_b))*1e12
+let i_mid_p = 0 - (q0p_a + q0p_b)/(2*tclk)*1e6
+let i_mid_n = 0 - (q0n_a + q0n_b)/(2*tclk)*1e6
+let i_hi = 0 - (q2p_a + q2p_b)/(2*tclk)*1e6
+let i_lo = 0 - (q2n_a + q2n_b)/(2*tclk)*1e6
+echo "charge_clock_mid_pc = $&q_mid"
+echo "charge_clock_vrefp_pc = $&q_hi"
+echo "charge_clock_vrefn_pc = $&q_lo"
+echo "input_current_mid_p_ua = $&i_mid_p"
+echo "input_current_mid_n_ua = $&i_mid_n"
+echo "input_current_vrefp_ua = $&i_hi"
+echo "input_current_vrefn_ua = $&i_lo"
 .endc
 .end
