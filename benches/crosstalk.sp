@@ -11,9 +11,9 @@ hackle crosstalk: input multiplexer and int1's sampling network, a few clocks
 * clock n starts at n*tclk; selections change and inputs step in the middle of
 * the ph2 before a clock
 *   n  0..5   channel 0 selected, every channel at 0; int1 in reset for n < 4
-*   n  6..9   channel 1                   read n = 5, 9, 13, 17: channel-to-
-*   n 10..13  channel 2                   channel offset against channel 3
-*   n 14..17  channel 3
+*   n  6..9   channel 1                   read n = 9, 13, 17 and 21, three
+*   n 10..13  channel 2                   clocks after each change: channel-
+*   n 14..17  channel 3                   to-channel offset against channel 3
 *   n 18..25  channel 0 at 0; channel 1 steps by +0.5 of full scale in the ph2
 *             of clock 22: crosstalk from samples 21, 22 to 23, 24. On-resistance
 *             at 0.9 V in clock 24.
@@ -134,7 +134,7 @@ end
 
 * channel-to-channel offset, each channel at 0 against channel 3
 let s3 = fs[17]
-let off0 = fs[5] - s3
+let off0 = fs[21] - s3
 let off1 = fs[9] - s3
 let off2 = fs[13] - s3
 echo "zero_fs = $&s3"

@@ -269,9 +269,13 @@ plainly that the part is not built yet.
        bootstrapped switches in front of it, in series with int1's own
        switch, and the series on-resistance is held to 1 kOhm at every
        crossing.
-     - Not built yet: the multiplexer stands in signoff/pending. The
-       decimator and sequencer leave hackle_int1, its drawing and its
-       configuration as they were.
+     - ip/hackle_int1.spice, its drawing and signoff/hackle_int1.toml are
+       unchanged, and ip/hackle_mux.spice sits in front of int1 in
+       hackle_core. crosstalk (every corner: the selected channel's
+       sampled value on Cs1, and mux_ron, the pair's on-resistance at 0.5,
+       0.9 and 1.3 V, also at the 13 crossings of doc/crossings.md), scan
+       (channel_change, channel_change_us) and every convert and agreement
+       run, whose conversions pass through the multiplexer.
    * - N3
      - A release with SEL away from its reset value restarts the wake-up.
        With SEL = 2 held through PD the synchronised SEL differs from the

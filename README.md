@@ -1,18 +1,19 @@
 # hackle
 
-hackle is a hard macro on SKY130 that digitises the slow diagnostic signals of an optical transceiver. It is a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator clocked at 2.56 MS/s for a 10 kHz band. The quantizer is a CMOS Schmitt trigger with dynamic hysteresis: after each decision it ignores disturbance on its input and on the rails, which it shares with SerDes logic, for a lock window of about 15% of the clock period, and it still keeps a single threshold. A sinc3 decimator on chip turns the bitstream into 16-bit words at 20 or 10 kS/s, and a channel sequencer tags each word with the channel it converted (laser bias, received power, temperature or zero), one channel at a time or in a scan. The input multiplexer for those channels is not built yet.
+hackle is a hard macro on SKY130 that digitises the slow diagnostic signals of an optical transceiver. It is a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator clocked at 2.56 MS/s for a 10 kHz band. The quantizer is a CMOS Schmitt trigger with dynamic hysteresis: after each decision it ignores disturbance on its input and on the rails, which it shares with SerDes logic, for a lock window of about 15% of the clock period, and it still keeps a single threshold. A sinc3 decimator on chip turns the bitstream into 16-bit words at 20 or 10 kS/s, and a channel sequencer tags each word with the channel it converted (laser bias, received power, temperature or zero), one channel at a time or in a scan, through an input multiplexer of bootstrapped switches in front of the first integrator.
 
 ```
- VINP/VINN ──► INT1 ─────────────► INT2 ─────────────► QUANT ───────────────────┬────► DATA
-              OTA1, SC-CMFB,      OTA2, SC-CMFB,      preamp ► DH Schmitt ► DFF │
-              bootstrapped in,    DAC switches              │                   ▼
-              DAC switches                                  │              DEC (sinc3, R = 128 or 256) ──► WORD[15:0]
-                  ▲                   ▲                     │                   ▲                          WORD_VALID, OVR
-                  └───── d / db ──────┴─────────────────────┘                   │ clear, R
- CLK ──► CLKGEN (gating, ph1 ph1e ph2 ph2e)                                     │
- BIAS (beta multiplier, start-up, PD)                                           │
- PD, SEL[1:0], SCAN, OSR ──► SEQ: bias_en, clk_en, int_rst, sel[3:0] ───────────┴────► VALID, CH[1:0]
-                             (sel[3:0] waits for the input multiplexer)
+ VIN0P/N (laser bias) ───┐ MUX: a bootstrapped
+ VIN1P/N (received power)┤ switch a channel
+ VIN2P/N (temperature) ──┤ and side, ──► INT1 ─────────────► INT2 ─────────────► QUANT ───────────────────┬────► DATA
+ VCM (zero) ─────────────┘ sel AND ph1   OTA1, SC-CMFB,      OTA2, SC-CMFB,      preamp ► DH Schmitt ► DFF │
+                             ▲ sel[3:0]  bootstrapped in,    DAC switches              │                   ▼
+                             (from SEQ)  DAC switches                                  │              DEC (sinc3, R = 128 or 256) ──► WORD[15:0]
+                                             ▲                   ▲                     │                   ▲                          WORD_VALID, OVR
+                                             └───── d / db ──────┴─────────────────────┘                   │ clear, R
+ CLK ──► CLKGEN (gating, ph1 ph1e ph2 ph2e)                                                                │
+ BIAS (beta multiplier, start-up, PD)                                                                      │
+ PD, SEL[1:0], SCAN, OSR ──► SEQ: bias_en, clk_en, int_rst, sel[3:0] ──────────────────────────────────────┴────► VALID, CH[1:0]
  SEQ and DEC form hackle_digital (SystemVerilog on sky130_fd_sc_hd), co-simulated with the transistors
 ```
 

@@ -1,15 +1,15 @@
 # hackle datasheet
 
-hackle is a hard macro on SKY130 that converts a slow differential signal into 16-bit words. It is a second-order, fully differential switched-capacitor delta-sigma modulator clocked at 2.56 MHz, followed on chip by a sinc3 decimator that gives words at 20 kS/s (R = 128) or 10 kS/s (R = 256), with the bitstream still on its own pin for a filter elsewhere. It was designed for the diagnostics monitor of an optical transceiver, where it shares its supply and ground with SerDes logic. Its quantizer is a CMOS Schmitt trigger with dynamic hysteresis, which keeps one threshold but ignores disturbance on its input and on the rails for a lock window after every decision. A channel sequencer selects laser bias, received power, temperature or zero, one at a time or in a scan, and tags each word with its channel. The input multiplexer that those channels need is not built yet, so the macro converts its one input pair on every channel.
-
+hackle is a hard macro on SKY130 that converts a slow differential signal into 16-bit words. It is a second-order, fully differential switched-capacitor delta-sigma modulator clocked at 2.56 MHz, followed on chip by a sinc3 decimator that gives words at 20 kS/s (R = 128) or 10 kS/s (R = 256), with the bitstream still on its own pin for a filter elsewhere. It was designed for the diagnostics monitor of an optical transceiver, where it shares its supply and ground with SerDes logic. Its quantizer is a CMOS Schmitt trigger with dynamic hysteresis, which keeps one threshold but ignores disturbance on its input and on the rails for a lock window after every decision. A channel sequencer selects laser bias, received power, temperature or zero, one at a time or in a scan, through an input multiplexer of bootstrapped switches in front of the first integrator, and tags each word with its channel.
 ```
- VINP/VINN ──► INT1 ──► INT2 ──► preamp ► DH Schmitt ► DFF ──┬──────────────────► DATA
-                ▲         ▲                              │   │
-                └─ d/db ──┴──────────────────────────────┘   └► sinc3 decimator ─► WORD[15:0], WORD_VALID, OVR
- CLK ──► clock phases      bias (beta multiplier)                   ▲ clear, R
- PD, SEL[1:0], SCAN, OSR ──► sequencer ─────────────────────────────┘
-                             bias_en, clk_en, int_rst ───────────────────────────► VALID, CH[1:0]
-                             sel[3:0] (for the input multiplexer, not built yet)
+ VIN0P/N (laser bias) ───┐
+ VIN1P/N (received power)┤ input multiplexer:
+ VIN2P/N (temperature) ──┤ bootstrapped switches ──► INT1 ──► INT2 ──► preamp ► DH Schmitt ► DFF ──┬────────────► DATA
+ VCM (zero) ─────────────┘ sel AND ph1               ▲         ▲                              │   │
+                             ▲                       └─ d/db ──┴──────────────────────────────┘   └► sinc3 decimator ─► WORD[15:0], WORD_VALID, OVR
+ CLK ──► clock phases        │   bias (beta multiplier)                                                 ▲ clear, R
+ PD, SEL[1:0], SCAN, OSR ──► sequencer ─────────────────────────────────────────────────────────────────┘
+                             bias_en, clk_en, int_rst, sel[3:0] ─────────────────────────────────────────────► VALID, CH[1:0]
 ```
 
 ## Pins
@@ -20,9 +20,11 @@ hackle is a hard macro on SKY130 that converts a slow differential signal into 1
 | VDDD, VSSD | supply | supply of the sequencer and the decimator, the same rail as VDDA |
 | CLK | input | conversion clock, 2.56 MHz |
 | PD | input | power-down, active high |
-| VINP, VINN | input | differential input around VCM |
+| VIN0P, VIN0N | input | channel 0, laser bias: differential input around VCM |
+| VIN1P, VIN1N | input | channel 1, received power: differential input around VCM |
+| VIN2P, VIN2N | input | channel 2, temperature: differential input around VCM |
 | VREFP, VREFN | input | references, 1.30 V and 0.50 V; their difference is full scale |
-| VCM | input | common mode, 0.90 V |
+| VCM | input | common mode, 0.90 V; channel 3 samples it on both sides |
 | DATA | output | the bit of each period, 1 for a positive decision |
 | VALID | output | high once the integrators have settled after a wake-up or a channel change |
 | SEL[1:0] | input | channel while SCAN is low: 0 laser bias, 1 received power, 2 temperature, 3 zero; asynchronous to CLK |
@@ -41,8 +43,8 @@ hackle is a hard macro on SKY130 that converts a slow differential signal into 1
 | temperature | -40 to 85 C |
 | CLK | 2.56 MHz, 50% duty cycle |
 | full scale | VREFP - VREFN = 0.8 V differential |
-| input | VINP - VINN around VCM, tested from -0.5 to +0.5 of full scale |
-| source impedance | up to 1 kohm on each input and 50 ohm on each reference (as simulated) |
+| input | VINxP - VINxN around VCM, tested from -0.5 to +0.5 of full scale on channels 0, 1 and 2, with the other channels anywhere from VREFN to VREFP |
+| source impedance | up to 1 kohm with 5 pF on each input, 50 ohm with 100 pF on each reference and on VCM (as simulated) |
 | load on DATA, VALID and the word pins | 20 fF (as simulated) |
 | SEL, SCAN, OSR | driven through 1 kohm (as simulated), from any clock domain |
 
@@ -75,7 +77,7 @@ OVR is set with a word above 15728 or below -15728, which is 0.48 of full scale.
 
 ### Channels and scanning
 
-SEL, SCAN and OSR may come from another clock domain. Each passes two flip-flops, and a change counts once it is stable through both, so a pulse shorter than that is ignored. At PD release their values load as the starting state, so the wake-up is the one above whatever they hold. After that, a change of channel (SEL while SCAN is low), of OSR or of SCAN restarts the conversion without the bias start: VALID falls on the edge where the change is seen, both integrators are reset for 16 clocks, the channel changes one clock into that reset, 32 bits are discarded, and VALID rises 48 clocks after the restart. With SCAN high the sequencer steps through channels 0, 1, 2 and 3 and back to 0, one word each, with the same restart after every word. No word spans a restart, and CH gives the channel that every bit of the word on WORD came from. sel[3:0] is the one-hot channel for the input multiplexer, which is not built yet, so it ends inside the macro.
+SEL, SCAN and OSR may come from another clock domain. Each passes two flip-flops, and a change counts once it is stable through both, so a pulse shorter than that is ignored. At PD release their values load as the starting state, so the wake-up is the one above whatever they hold. After that, a change of channel (SEL while SCAN is low), of OSR or of SCAN restarts the conversion without the bias start: VALID falls on the edge where the change is seen, both integrators are reset for 16 clocks, the channel changes one clock into that reset, 32 bits are discarded, and VALID rises 48 clocks after the restart. With SCAN high the sequencer steps through channels 0, 1, 2 and 3 and back to 0, one word each, with the same restart after every word. No word spans a restart, and CH gives the channel that every bit of the word on WORD came from. sel[3:0] is the one-hot channel that drives the input multiplexer (below). It moves one clock into the integrators' reset, never while a channel is being sampled for a conversion that counts.
 
 | event | VALID rises | first word (R = 128 / 256) |
 |---|---|---|
@@ -84,6 +86,19 @@ SEL, SCAN and OSR may come from another clock domain. Each passes two flip-flops
 | next channel of a scan | 49 clocks after the previous word | 433 / 817 clocks after the previous word, 169.1 / 319.1 us |
 
 A scan of the four channels takes 1732 clocks (677 us) at R = 128 and 3268 clocks (1.28 ms) at R = 256. The logic bench (tb/hackle_digital_tb.sv) checks these sequences clock by clock around the model, against its own account of the sequencer, and checks every word against the sinc3 of its own bits and every tag.
+
+### Input multiplexer
+
+| SEL | channel | pins | use |
+|---|---|---|---|
+| 0 | 0 | VIN0P, VIN0N | laser bias |
+| 1 | 1 | VIN1P, VIN1N | received power |
+| 2 | 2 | VIN2P, VIN2N | temperature |
+| 3 | 3 | VCM on both sides, inside the macro | zero: the word of this channel is the macro's own offset, for firmware to subtract |
+
+ip/hackle_mux.spice puts one bootstrapped NMOS switch on each side of each channel, of the kind that the first integrator samples with (8/0.15 um with a 150 fF bootstrap capacitor), in series with the first integrator's own bootstrapped input switch. Inside the multiplexer, each channel's sel is gated with ph1 and with the bias block's inverted power-down by a NAND on VDDA whose PMOS are long for leakage. Only the selected channel's bootstrap runs on ph1. The others hold their switch gate at VSSA and their bootstrap capacitor charged, so an unselected switch sits at a gate-source voltage of -0.5 V or less for any input from VREFN to VREFP, and PD holds every channel off. The charge on Cs1 is set where the first integrator's top plate opens at ph1e, while both switches in series still hold the bottom plate on the source, so the multiplexer's own charge injection at the end of ph1 does not reach Cs1, and channel 3 samples VCM through the same kind of switch as the others. The switch pair's on-resistance, the crosstalk, the offset between channels and the channel change are under Performance.
+
+A channel's source must recharge Cs1 (1 pF a side) in each ph1 from the reference that the last bit chose, and lift the switch's bootstrap capacitor onto the input. In the crosstalk deck at tt, with the bits alternating, a source gave at most 0.61 pC a clock at 0.9 V, 1.11 pC at 1.3 V and 0.85 pC at 0.5 V, and 0.33 uA on average at 0.9 V, where the sampled charge cancels over two clocks and what is left is the bootstrap's. In a conversion the bits follow the input, so the sampled charge averages to zero at any input and the mean current is about the bootstrap's, 2.56 MHz x 150 fF x the input voltage, 0.2 to 0.5 uA. The source impedance of the sign-off benches, 1 kohm with 5 pF to ground, settles each clock's step well inside ph1.
 
 ### Power-down
 

@@ -24,6 +24,14 @@ Each entry is a failure met while designing, with its cause and its fix, followe
 
 **Two holes in the first logic bench.** A copy of the sequencer that took SEL as a channel change while SCAN was high passed the first cut of the bench, and so did a copy whose OVR limit was off by one. The bench now changes SEL during a scan, where no restart may follow, and feeds four streams whose first words are exactly +-15728 and +-15729. Both copies now fail it. These were runs of the bench on scratch copies of the RTL, which the project does not keep.
 
+## Input multiplexer
+
+**The channel of a conversion could not be set.** The first convert deck with the multiplexer chose its channel with `.param ch={vin_fs < -0.25 ? 0 : ...}` and the other channels' level with `{vin_fs = 0 ? 0.5 : -vin_fs}`, and every run stopped before its transient with "Formula() error". ngspice's parameter expressions compare with `==` and join with `||`, and they read `: -vin_fs` as a wrongly placed negation. The deck now writes `==`, `||` and `0 - vin_fs`, and prints the channel it converts (`channel = 2` at +0.25).
+
+**An on-resistance of the wrong sign would have passed.** Under the planted gating fault (tests/faults/mux_gate.patch) the crosstalk deck printed ron_vrefp_kohm = -22.3, because with every channel closed the current through int1's input at clock 28 flowed the other way, and a negative figure meets a row of at most 1 kOhm. The deck now gives ron_kohm 1e6 when any of the four currents has the wrong sign, with a line that says so. crosstalk_fs failed that run as it should (0.044 at tt).
+
+**What the multiplexer costs a conversion.** One convert run at ss_cold, +0.25 of full scale, took 222 s of CPU with the multiplexer against 167 s without it (the same deck on e17de14, both on this machine at once with one other run). A 40 us profile of the same run with `rusage all` gave 2569 circuit equations against 1939 and 23 179 accepted time points against 22 449 (+3%), so the cost is in each time point: matrix load 56.6 s against 41.4 s and factoring 20.4 s against 14.9 s. The kit's MOSFET model gives each of the 112 new devices about five internal nodes. Run times below gives what was done about it.
+
 ## Bias
 
 **Bias PMOS headroom.** The first PMOS (16/4) needed 1.22 V of source-gate voltage at tt, which would have left about 0.27 V for the four-unit NMOS and the resistor at ss_cold. We doubled the width to 32/4 before the first ss_cold run.
