@@ -16,9 +16,15 @@ hackle crosstalk: input multiplexer and int1's sampling network, a few clocks
 *   n 14..17  channel 3                   to-channel offset against channel 3
 *   n 18..25  channel 0 at 0; channel 1 steps by +0.5 of full scale in the ph2
 *             of clock 22: crosstalk from samples 21, 22 to 23, 24. On-resistance
-*             at 0.9 V in clock 24.
+*             at 0.9 V in clock 25.
 *   n 26..29  channel 2 at +1.0 (1.3 V and 0.5 V), stepped in the ph2 of clock
 *             25: on-resistance at VREFP and VREFN in clock 28.
+*
+* The on-resistance is that of both switches fully on: 60 ns into ph1, once the
+* bottom plates have settled and the bootstraps have boosted, the channel's
+* source ramps by 20 mV in 20 ns towards mid-scale, and 12 ns into the ramp the
+* voltage from the channel pin to the bottom plate is read over the current into
+* int1's input. The source's own 1 kOhm and 5 pF are outside that path.
 
 .param tclk=390.625n
 .param thalf=195.3125n
@@ -38,11 +44,12 @@ vcm_src vcm_s 0 0.9
 rcm vcm_s vcm 50
 ccm vcm 0 100p
 
-* channels; channel 1 steps to +0.5, channel 2 to +1.0 of full scale
-vin0p_src in0p_s 0 0.9
+* channels; channel 1 steps to +0.5, channel 2 to +1.0 of full scale, and
+* channels 0 and 2 ramp by 20 mV for the on-resistance
+vin0p_src in0p_s 0 pwl(0 0.9 {25*tclk+60n} 0.9 {25*tclk+80n} 0.92)
 rin0p in0p_s vin0p 1k
 cin0p vin0p 0 5p
-vin0n_src in0n_s 0 0.9
+vin0n_src in0n_s 0 pwl(0 0.9 {25*tclk+60n} 0.9 {25*tclk+80n} 0.88)
 rin0n in0n_s vin0n 1k
 cin0n vin0n 0 5p
 vin1p_src in1p_s 0 pwl(0 0.9 {22*tclk+0.75*tclk} 0.9 {22*tclk+0.75*tclk+1n} 1.1)
@@ -51,10 +58,10 @@ cin1p vin1p 0 5p
 vin1n_src in1n_s 0 pwl(0 0.9 {22*tclk+0.75*tclk} 0.9 {22*tclk+0.75*tclk+1n} 0.7)
 rin1n in1n_s vin1n 1k
 cin1n vin1n 0 5p
-vin2p_src in2p_s 0 pwl(0 0.9 {25*tclk+0.75*tclk} 0.9 {25*tclk+0.75*tclk+1n} 1.3)
+vin2p_src in2p_s 0 pwl(0 0.9 {25*tclk+0.75*tclk} 0.9 {25*tclk+0.75*tclk+1n} 1.3 {28*tclk+60n} 1.3 {28*tclk+80n} 1.28)
 rin2p in2p_s vin2p 1k
 cin2p vin2p 0 5p
-vin2n_src in2n_s 0 pwl(0 0.9 {25*tclk+0.75*tclk} 0.9 {25*tclk+0.75*tclk+1n} 0.5)
+vin2n_src in2n_s 0 pwl(0 0.9 {25*tclk+0.75*tclk} 0.9 {25*tclk+0.75*tclk+1n} 0.5 {28*tclk+60n} 0.5 {28*tclk+80n} 0.52)
 rin2n in2n_s vin2n 1k
 cin2n vin2n 0 5p
 
@@ -150,29 +157,29 @@ echo "crosstalk_fs = $&xt"
 let drift = abs(fs[22] - fs[20])
 echo "drift_before_fs = $&drift"
 
-* on-resistance of the multiplexer switch and int1's in series: the voltage from
-* the channel pin to the bottom plate over the current, where that voltage has
-* settled to 20 mV after the bottom plate left the opposite reference
+* on-resistance of the multiplexer switch and int1's in series, both fully on:
+* the voltage from the channel pin to the bottom plate over the current into
+* int1's input, 12 ns into each 20 mV ramp
 let dvp0 = v(vin0p) - v(xint1.bp_p)
 let dvn0 = v(vin0n) - v(xint1.bp_n)
 let dvp2 = v(vin2p) - v(xint1.bp_p)
 let dvn2 = v(vin2n) - v(xint1.bp_n)
-let t24 = 24*tclk
-let t28 = 28*tclk
-meas tran tm_p when dvp0=0.02 fall=1 td=$&t24
-meas tran im_p find i(vsense_p) at=tm_p
-meas tran tm_n when dvn0=-0.02 rise=1 td=$&t24
-meas tran im_n find i(vsense_n) at=tm_n
-meas tran th_p when dvp2=0.02 fall=1 td=$&t28
-meas tran ih_p find i(vsense_p) at=th_p
-meas tran tl_n when dvn2=-0.02 rise=1 td=$&t28
-meas tran il_n find i(vsense_n) at=tl_n
-let ron_mid_p = 0.02/im_p/1000
-let ron_mid_n = 0.02/(0 - im_n)/1000
-let ron_hi = 0.02/ih_p/1000
-let ron_lo = 0.02/(0 - il_n)/1000
-* a current of the wrong sign is no on-resistance, and fails the row
-if (im_p le 0) | (im_n ge 0) | (ih_p le 0) | (il_n ge 0)
+let t_mid = 25*tclk + 72n
+let t_end = 28*tclk + 72n
+meas tran dm_p find dvp0 at=$&t_mid
+meas tran im_p find i(vsense_p) at=$&t_mid
+meas tran dm_n find dvn0 at=$&t_mid
+meas tran im_n find i(vsense_n) at=$&t_mid
+meas tran dh_p find dvp2 at=$&t_end
+meas tran ih_p find i(vsense_p) at=$&t_end
+meas tran dl_n find dvn2 at=$&t_end
+meas tran il_n find i(vsense_n) at=$&t_end
+let ron_mid_p = dm_p/im_p/1000
+let ron_mid_n = dm_n/im_n/1000
+let ron_hi = dh_p/ih_p/1000
+let ron_lo = dl_n/il_n/1000
+* a current of the wrong sign, or none, is no on-resistance, and fails the row
+if (im_p le 0) | (im_n ge 0) | (ih_p ge 0) | (il_n le 0)
   echo "crosstalk: a switch current has the wrong sign"
   let ron_mid_p = 1e6
 end
@@ -183,10 +190,22 @@ echo "ron_vrefp_kohm = $&ron_hi"
 echo "ron_vrefn_kohm = $&ron_lo"
 echo "ron_kohm = $&ron"
 
+* time for the bottom plate to come within 1 mV of the channel pin after it
+* left the opposite reference (clock 24 at 0.9 V, clock 28 at 1.3 V; the bit
+* was low in the ph2 before each), from the start of the clock
+let t24 = 24*tclk
+let t28 = 28*tclk
+meas tran ts_mid when dvp0=0.001 fall=1 td=$&t24
+meas tran ts_hi when dvp2=0.001 fall=1 td=$&t28
+let settle_mid = (ts_mid - t24)*1e9
+let settle_hi = (ts_hi - t28)*1e9
+echo "settle_mid_ns = $&settle_mid"
+echo "settle_vrefp_ns = $&settle_hi"
+
 * charge that a channel's source gives in one clock, from the end of one ph2 to
 * the next (a source's current is negative while it delivers), and its mean over
 * two clocks, one of each bit: channel 0 at 0.9 V (clocks 23, 24) and channel 2
-* at 1.3 V and 0.5 V (clocks 27, 28)
+* at 1.3 V and 0.5 V (clocks 26, 27), before the ramps
 let t_a = 23*tclk
 let t_b = 24*tclk
 let t_c = 25*tclk
@@ -194,9 +213,9 @@ meas tran q0p_a integ i(vin0p_src) from=$&t_a to=$&t_b
 meas tran q0p_b integ i(vin0p_src) from=$&t_b to=$&t_c
 meas tran q0n_a integ i(vin0n_src) from=$&t_a to=$&t_b
 meas tran q0n_b integ i(vin0n_src) from=$&t_b to=$&t_c
-let t_a = 27*tclk
-let t_b = 28*tclk
-let t_c = 29*tclk
+let t_a = 26*tclk
+let t_b = 27*tclk
+let t_c = 28*tclk
 meas tran q2p_a integ i(vin2p_src) from=$&t_a to=$&t_b
 meas tran q2p_b integ i(vin2p_src) from=$&t_b to=$&t_c
 meas tran q2n_a integ i(vin2n_src) from=$&t_a to=$&t_b

@@ -8,8 +8,10 @@
 * their bootstrap capacitor charged. PD holds every channel off.
 *
 * Each switch copies the bootstrap of int1's input switch, with the bottom of
-* its capacitor lifted onto the channel's input, and the same sizes: the pair in
-* series stays under 1 kOhm from VREFN to VREFP.
+* its capacitor lifted onto the channel's input. The switch and its capacitor
+* are twice int1's, so that the pair in series stays under 1 kOhm from VREFN to
+* VREFP at every crossing, where int1's own switch, on its extraction, takes up
+* to 0.81 kOhm.
 .subckt hackle_mux vdda vssa vin0p vin0n vin1p vin1n vin2p vin2n vcm sel3 sel2 sel1 sel0 ph1 pdb
 + outp outn
 
@@ -44,8 +46,8 @@ xi_n g gb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 
 * bootstrapped NMOS switch from in to out, on while g is high
 .subckt hackle_mux_switch vdda vssa in out g gb
-xsw in bg out vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as int1's switch: the two in series near 0.6 kohm at tt
-xbcap by bx sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, about 8 times the gate load
+xsw in bg out vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ twice int1's switch: 0.08 kohm beside int1's 0.81 kohm at 1.3 V at ss, -40 C, 1.62 V, low R and C
+xbcap by bx sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 300 fF, about 8 times the gate load
 xbchg by bg vdda by sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges 150 fF within a phase, and holds it charged while unselected
 xbbot bx gb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges 150 fF within a phase
 xboff bk gb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the gate at VSSA while unselected
