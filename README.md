@@ -74,7 +74,7 @@ At the crossing where int1 gets the least bias (ff, -40 C, 1.98 V, high R and C)
 
 The cell measures 351.9 x 162.3 um (57 115 um2), against 265.6 x 143.0 um before. Its picture, drawn from the GDS by layout/picture.py (`make plots`), is doc/hackle_int1_layout.png.
 
-Only hackle_int1 is drawn. The second integrator, the quantizer, the bias, the clock generator and the macro's top level are not drawn, and hackle_digital is routed by the flow but not placed in a macro layout. The input multiplexer, which the specification leaves to later work with the decimator, is not built, and signoff/pending lists it.
+Only hackle_int1 is drawn. The second integrator, the quantizer, the bias, the clock generator and the macro's top level are not drawn, and hackle_digital is routed by the flow but not placed in a macro layout. The input multiplexer, the last of the specification's later work, is built on transistors as a schematic and is not drawn either.
 
 ### CI time
 
@@ -128,8 +128,10 @@ Other targets: `make merged` (the merged netlist of hackle_int1 that the benches
 | VDDD, VSSD | supply | supply of the sequencer and decimator, same rail as VDDA |
 | CLK | input | 2.56 MHz clock |
 | PD | input | power-down, active high; must be high while the supplies ramp |
-| VINP, VINN | input | differential input at VCM, full scale 0.8 V differential |
-| VREFP, VREFN, VCM | input | references, 1.30, 0.50 and 0.90 V |
+| VIN0P, VIN0N | input | channel 0, laser bias: differential input at VCM, full scale 0.8 V differential |
+| VIN1P, VIN1N | input | channel 1, received power, as channel 0 |
+| VIN2P, VIN2N | input | channel 2, temperature, as channel 0 |
+| VREFP, VREFN, VCM | input | references, 1.30, 0.50 and 0.90 V; channel 3 samples VCM on both sides |
 | DATA | output | bitstream, retimed at the end of ph1 |
 | VALID | output | high once 32 bits after the integrator reset are discarded |
 | SEL[1:0] | input | channel while SCAN is low: 0 laser bias, 1 received power, 2 temperature, 3 zero |
@@ -140,4 +142,4 @@ Other targets: `make merged` (the merged netlist of hackle_int1 that the benches
 | CH[1:0] | output | channel of the word on WORD |
 | OVR | output | set with a word past 0.48 of full scale |
 
-SEL, SCAN and OSR may change at any time from another clock domain. The input multiplexer is not built, so every channel converts VINP and VINN, and CH tags the channel that the sequencer selected.
+SEL, SCAN and OSR may change at any time from another clock domain. The sequencer's one-hot sel[3:0] drives the input multiplexer inside the macro, and CH tags each word with the channel that all its bits came from.

@@ -14,8 +14,8 @@ schematic with estimated wire loads, by signoff with one ngspice thread a run.
 
 | run | command | finished | netlists | verdict | simulation time |
 |---|---|---|---|---|---|
-| crossings/hackle_crossings.toml | `make crossings` | not run | | | |
-| crossings/hackle_mismatch.toml | `signoff run crossings/hackle_mismatch.toml` | 2026-12-26 08:41 | hackle_int1 extracted, the rest schematic, of 5322313 | PASS | 23 min |
+| crossings/hackle_crossings.toml | `signoff run crossings/hackle_crossings.toml` | 2026-12-26 09:38 | hackle_int1 extracted, the rest schematic, of 0467285 | PASS | 35 min |
+| crossings/hackle_mismatch.toml | `signoff run crossings/hackle_mismatch.toml` | 2026-12-26 08:41 | hackle_int1 extracted, the rest schematic, of 0467285 | PASS | 23 min |
 
 ## Findings
 
@@ -71,7 +71,132 @@ suppresses, and the lock window stays between 56.9 and 73.3 ns.
 
 ## Crossing corners
 
-The crossing run has not been made in this build folder.
+| corner | process | supply (V) | temperature (C) | resistors and capacitors |
+|---|---|---|---|---|
+| ss_hot_low | ss | 1.62 | 85 | high |
+| ss_hot_high | ss | 1.98 | 85 | high |
+| ss_cold_high | ss | 1.98 | -40 | high |
+| ss_cold_low_lowrc | ss | 1.62 | -40 | low |
+| ff_cold_low | ff | 1.62 | -40 | low |
+| ff_cold_high | ff | 1.98 | -40 | low |
+| ff_hot_low | ff | 1.62 | 85 | low |
+| ff_hot_high_highrc | ff | 1.98 | 85 | high |
+| ff_cold_high_highrc | ff | 1.98 | -40 | high |
+| tt_cold | tt | 1.8 | -40 | typical |
+| tt_hot | tt | 1.8 | 85 | typical |
+| tt_highrc | tt | 1.8 | 27 | high |
+| tt_lowrc | tt | 1.8 | 27 | low |
+
+A row's figures are listed by corner. Where a bench prints a figure twice, both values are shown (the
+lock window and decision time for a rising and then a falling decision). Rows without a limit are
+recorded for reference.
+
+### bias_startup
+
+| row | figure | limit | unit | ss_hot_low | ss_hot_high | ss_cold_high | ss_cold_low_lowrc | ff_cold_low | ff_cold_high | ff_hot_low | ff_hot_high_highrc | ff_cold_high_highrc | tt_cold | tt_hot | tt_highrc | tt_lowrc | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| bias_startup | startup_us | at most 5 | us | 0.0514 | 0.0327 | 0.0249 | 0.0471 | 0.0375 | 0.0213 | 0.0451 | 0.0272 | 0.0203 | 0.0289 | 0.0373 | 0.033 | 0.0358 | met |
+| bias_ib_int1 | ib_int1_ua |  | uA | 9.54 | 9.86 | 7.23 | 10.9 | 9.61 | 10.1 | 13.8 | 8.84 | 6.43 | 8.13 | 11.3 | 8.09 | 13 | recorded |
+| bias_ib_int2 | ib_int2_ua |  | uA | 4.77 | 4.93 | 3.61 | 5.45 | 4.8 | 5.03 | 6.9 | 4.42 | 3.22 | 4.07 | 5.67 | 4.04 | 6.51 | recorded |
+| bias_ib_quant | ib_quant_ua |  | uA | 4.77 | 4.93 | 3.61 | 5.45 | 4.8 | 5.03 | 6.9 | 4.42 | 3.22 | 4.07 | 5.67 | 4.04 | 6.51 | recorded |
+| bias_own_current | ivdd_own_ua |  | uA | 9.55 | 9.86 | 7.23 | 10.9 | 9.62 | 10.1 | 13.8 | 8.83 | 6.43 | 8.14 | 11.3 | 8.09 | 13 | recorded |
+
+### clkgen
+
+| row | figure | limit | unit | ss_hot_low | ss_hot_high | ss_cold_high | ss_cold_low_lowrc | ff_cold_low | ff_cold_high | ff_hot_low | ff_hot_high_highrc | ff_cold_high_highrc | tt_cold | tt_hot | tt_highrc | tt_lowrc | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| phase_gap | gap12_ns | at least 2.5 | ns | 6.48 | 4.3 | 3.85 | 6.15 | 4.85 | 2.85 | 4.59 | 3.46 | 3.15 | 4.17 | 4.35 | 4.51 | 4.08 | met |
+| phase_gap_21 | gap21_ns | at least 2.5 | ns | 6.36 | 4.24 | 3.77 | 6 | 4.75 | 2.78 | 4.49 | 3.4 | 3.08 | 4.08 | 4.27 | 4.44 | 3.98 | met |
+| clkgen_early1 | early1_ns |  | ns | 1.98 | 1.38 | 1.16 | 1.84 | 1.47 | 0.904 | 1.47 | 1.1 | 0.947 | 1.26 | 1.39 | 1.37 | 1.3 | recorded |
+| clkgen_early2 | early2_ns |  | ns | 1.98 | 1.38 | 1.16 | 1.84 | 1.47 | 0.898 | 1.47 | 1.11 | 0.95 | 1.26 | 1.39 | 1.38 | 1.3 | recorded |
+| clkgen_edge | edge_ns |  | ns | 1.19 | 0.796 | 0.767 | 1.46 | 1.23 | 0.68 | 1.03 | 0.71 | 0.683 | 0.931 | 0.889 | 0.905 | 0.905 | recorded |
+| clkgen_current | ivdd_ua |  | uA | 38.5 | 47.4 | 47 | 37.8 | 37.9 | 46.9 | 38.4 | 47.6 | 47 | 42.4 | 42.9 | 42.8 | 42.6 | recorded |
+
+### int1_loop
+
+| row | figure | limit | unit | ss_hot_low | ss_hot_high | ss_cold_high | ss_cold_low_lowrc | ff_cold_low | ff_cold_high | ff_hot_low | ff_hot_high_highrc | ff_cold_high_highrc | tt_cold | tt_hot | tt_highrc | tt_lowrc | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| int1_pm_dm | pm_dm | at least 55 | deg | 77.8 | 77.9 | 78.1 | 77.1 | 76.4 | 76.3 | 76.4 | 77.5 | 77.2 | 77 | 77 | 77.5 | 76.5 | met |
+| int1_pm_cm | pm_cm | at least 55 | deg | 83.4 | 83.5 | 82.9 | 78 | 82.4 | 83 | 83.8 | 83 | 82.3 | 82.9 | 83.5 | 83 | 83.7 | met |
+| int1_pm_hold | pm_hold | at least 45 | deg | 72.9 | 72.8 | 72.4 | 72.9 | 73.2 | 72.4 | 72.8 | 73.1 | 72.6 | 72.4 | 72.8 | 72.7 | 72.4 | met |
+| int1_loop_vx | vx_err_mv | at most 10 | mV | 2.84 | 4.85 | 4.43 | 3.26 | 3.26 | 4.43 | 2.81 | 4.85 | 4.43 | 0.582 | 1 | 0.582 | 0.582 | met |
+| int1_loop_cm | cm_err_mv | at most 20 | mV | 3.34 | 6.77 | 2.22 | 1.48 | 1.85 | 2.08 | 3.23 | 6.36 | 1.71 | 0.26 | 5.08 | 0.775 | 1.11 | met |
+| int1_ugf | ugf_mhz |  | MHz | 14.1 | 15 | 14.9 | 21.8 | 19.2 | 20.8 | 20.6 | 13.7 | 13.5 | 16.5 | 17.2 | 14 | 22.2 | recorded |
+| int1_dc_gain | dc_gain_db |  | dB | 67.8 | 70.8 | 71.1 | 69.1 | 68 | 69.9 | 64.9 | 69.6 | 69 | 69.8 | 68.9 | 69.9 | 69.3 | recorded |
+
+### int2_loop
+
+| row | figure | limit | unit | ss_hot_low | ss_hot_high | ss_cold_high | ss_cold_low_lowrc | ff_cold_low | ff_cold_high | ff_hot_low | ff_hot_high_highrc | ff_cold_high_highrc | tt_cold | tt_hot | tt_highrc | tt_lowrc | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| int2_pm_dm | pm_dm | at least 45 | deg | 89.4 | 89.2 | 89.8 | 99.9 | 91.3 | 88.3 | 88.2 | 88.4 | 88.3 | 88.9 | 88.6 | 88.7 | 88.8 | met |
+| int2_pm_cm | pm_cm | at least 45 | deg | 88.5 | 88.6 | 88.6 | 84.8 | 87.2 | 87.9 | 88.2 | 88.1 | 87.6 | 88 | 88.4 | 88.2 | 88.4 | met |
+| int2_pm_hold | pm_hold | at least 45 | deg | 73.8 | 74.2 | 72.6 | 70.7 | 71.1 | 72 | 72.7 | 74.8 | 72.9 | 71.8 | 73.5 | 73.5 | 72 | met |
+| int2_loop_vx | vx_err_mv | at most 10 | mV | 2.05 | 3.49 | 1.41 | 0.0199 | 0.0199 | 1.41 | 2.04 | 3.49 | 1.41 | 0.697 | 2.77 | 0.7 | 0.7 | met |
+| int2_loop_cm | cm_err_mv | at most 20 | mV | 0.761 | 0.856 | 1.04 | 3.39 | 2.87 | 0.802 | 0.731 | 1.33 | 0.582 | 1.82 | 0.218 | 1.44 | 1.79 | met |
+| int2_ugf | ugf_mhz |  | MHz | 12.9 | 13.4 | 13 | 35.1 | 20.4 | 21.1 | 21.5 | 12.2 | 11.8 | 15.8 | 16.5 | 12.6 | 23 | recorded |
+| int2_dc_gain | dc_gain_db |  | dB | 67.9 | 70.2 | 69.7 | 69.5 | 67.9 | 69.1 | 66.2 | 68.8 | 67.2 | 68.9 | 68.9 | 69.3 | 69.7 | recorded |
+
+### int_step
+
+| row | figure | limit | unit | ss_hot_low | ss_hot_high | ss_cold_high | ss_cold_low_lowrc | ff_cold_low | ff_cold_high | ff_hot_low | ff_hot_high_highrc | ff_cold_high_highrc | tt_cold | tt_hot | tt_highrc | tt_lowrc | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| int1_cm_release | int1_cm_release_d1_mv | -20 to 20 | mV | -2.71 | -0.158 | -4.79 | -3.25 | -4.43 | 2.48 | -3.39 | -2.5 | 0.21 | -3.82 | -0.609 | -1.99 | -2.07 | met |
+| int1_cm_release_d0 | int1_cm_release_d0_mv | -20 to 20 | mV | -2.71 | -0.166 | -4.78 | -3.25 | -4.43 | 2.49 | -3.48 | -2.51 | 0.251 | -3.82 | -0.607 | -2 | -2.08 | met |
+| int1_step1_d1 | int1_step1_d1_mv |  | mV | -115.4 | -112.3 | -109.1 | -114.0 | -114.1 | -109.9 | -113.6 | -112.3 | -112.2 | -112.4 | -112.4 | -113.4 | -111.3 | recorded |
+| int1_step2_d1 | int1_step2_d1_mv |  | mV | -119.8 | -119.8 | -119.2 | -119.7 | -119.7 | -119.8 | -119.7 | -119.8 | -119.8 | -119.8 | -119.8 | -119.8 | -119.8 | recorded |
+| int1_settle_d1 | int1_settle_d1_mv |  | mV | 0.0216 | 0.0361 | 1.56 | 0.27 | 0.0256 | 0.0417 | 0.0075 | 0.0241 | 0.0373 | 0.298 | 0.0181 | 0.0241 | 0.014 | recorded |
+| int1_step1_d0 | int1_step1_d0_mv |  | mV | 201.9 | 205.0 | 184.0 | 201.8 | 202.4 | 206.6 | 202.9 | 205.0 | 205.2 | 203.4 | 204.5 | 203.9 | 205.3 | recorded |
+| int1_step2_d0 | int1_step2_d0_mv |  | mV | 197.5 | 197.5 | 193.4 | 197.1 | 196.8 | 196.8 | 196.7 | 197.5 | 197.5 | 197.4 | 197.2 | 197.5 | 196.8 | recorded |
+| int1_settle_d0 | int1_settle_d0_mv |  | mV | 0.0086 | 0.0004 | 4.98 | 1.57 | 0.0071 | 0.0067 | 0.0052 | 0.0051 | 0.314 | 1.41 | 0.0008 | 0.0594 | 0.0019 | recorded |
+| int2_step1_d1 | int2_step1_d1_mv |  | mV | -61.5 | -61.5 | -61.4 | -59.8 | -58.3 | -58.3 | -58.3 | -61.5 | -61.4 | -59.9 | -59.9 | -61.5 | -58.3 | recorded |
+| int2_step1_d0 | int2_step1_d0_mv |  | mV | 261.4 | 261.4 | 261.3 | 256.7 | 258.2 | 258.2 | 258.2 | 261.4 | 261.4 | 259.8 | 259.8 | 261.4 | 258.3 | recorded |
+| int2_settle_d0 | int2_settle_d0_mv |  | mV | 0.0359 | 0.0309 | 1.28 | 0.049 | 0.0005 | 0.0009 | 0.0002 | 0.0513 | 0.252 | 0.0479 | 0.0019 | 0.0589 | 0.0001 | recorded |
+| int1_fs_step | int1_fs_step_mv |  | mV | 317.1 | 317.1 | 317.1 | 316.4 | 316.3 | 316.3 | 316.3 | 317.1 | 317.1 | 316.8 | 316.8 | 317.1 | 316.3 | recorded |
+| int1_fs_settle | int1_fs_settle_mv | at most 1 | mV | 0.0048 | 0.0053 | 0.01 | 0.001 | 0.001 | 0.0019 | 0.0023 | 0.0058 | 0.0128 | 0.0033 | 0.0009 | 0.008 | 0.0009 | met |
+| int1_vx_cm_40 | int1_vx_cm_40_v |  | V | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | 1.29 | recorded |
+
+### bounce
+
+| row | figure | limit | unit | ss_hot_low | ss_hot_high | ss_cold_high | ss_cold_low_lowrc | ff_cold_low | ff_cold_high | ff_hot_low | ff_hot_high_highrc | ff_cold_high_highrc | tt_cold | tt_hot | tt_highrc | tt_lowrc | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| bounce | extra_transitions | at most 0 |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| single_threshold | missed_transitions | at most 0 |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| lock_window | lock_ns | 25 to 150 | ns | 72.1 / 67.4 | 87.4 / 78.1 | 120.3 / 95 | 55.4 / 44.3 | 58.5 / 40.7 | 60.2 / 44.5 | 33.5 / 27.6 | 94 / 88.7 | 135.1 / 107.0 | 86.1 / 65.6 | 57.3 / 47 | 96 / 76.5 | 38.5 / 31.6 | met |
+| quant_threshold | threshold_mv |  | mV | -2.82 | -2.74 | -3.38 | -3.42 | -3.95 | -3.92 | -3.33 | -3.28 | -3.86 | -3.67 | -3.03 | -3.12 | -3.14 | recorded |
+| quant_decision | decision_ns |  | ns | 55.2 / 53.2 | 58.2 / 53.9 | 59.9 / 60.2 | 41.2 / 42.2 | 41.2 / 38.2 | 42.2 / 37.8 | 38.2 / 34.2 | 60.2 / 49.6 | 61.2 / 54.2 | 50.2 / 49.2 | 48.2 / 44.2 | 57.2 / 54.2 | 39.2 / 37.2 | recorded |
+| quant_threshold_shift | threshold_shift_mv |  | mV | 0.882 | 0.288 | 0.278 | 0.227 | 0.245 | 0.274 | 0.255 | 0.291 | 0.291 | 0.239 | 0.277 | 0.824 | 0.256 | recorded |
+| quant_tail_vds | tail_vds_min |  | V | 0.299 | 0.299 | 0.186 | 0.17 | 0.206 | 0.207 | 0.314 | 0.337 | 0.222 | 0.197 | 0.308 | 0.266 | 0.246 | recorded |
+| quant_pair_vds | pair_vds_min |  | V | 0.184 | 0.538 | 0.421 | 0.0636 | 0.065 | 0.416 | 0.18 | 0.542 | 0.422 | 0.241 | 0.358 | 0.307 | 0.299 | recorded |
+
+### powerdown
+
+| row | figure | limit | unit | ss_hot_low | ss_hot_high | ss_cold_high | ss_cold_low_lowrc | ff_cold_low | ff_cold_high | ff_hot_low | ff_hot_high_highrc | ff_cold_high_highrc | tt_cold | tt_hot | tt_highrc | tt_lowrc | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| powerdown_current | ivdda_ua | at most 1 | uA | 0.0103 | 0.0146 | 0.0024 | 0.0011 | 0.0017 | 0.0024 | 0.0153 | 0.0216 | 0.0024 | 0.0019 | 0.0142 | 0.004 | 0.0039 | met |
+
+### crosstalk
+
+| row | figure | limit | unit | ss_hot_low | ss_hot_high | ss_cold_high | ss_cold_low_lowrc | ff_cold_low | ff_cold_high | ff_hot_low | ff_hot_high_highrc | ff_cold_high_highrc | tt_cold | tt_hot | tt_highrc | tt_lowrc | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| mux_ron | ron_kohm | at most 1 | kohm | 0.502 | 0.275 | 0.201 | 0.896 | 0.344 | 0.154 | 0.442 | 0.209 | 0.135 | 0.248 | 0.316 | 0.259 | 0.323 | met |
+| crosstalk | crosstalk_fs | at most 0.001 |  | 1.3e-09 | 1.2e-09 | 9e-10 | 1.7e-09 | 1.4e-09 | 1.4e-09 | 1.2e-08 | 9.3e-09 | 8.9e-10 | 9.3e-10 | 1.5e-09 | 8.7e-10 | 1.7e-09 | met |
+
+### convert
+
+| row | figure | limit | unit | ss_hot_low | ss_hot_high | ss_cold_high | ss_cold_low_lowrc | ff_cold_low | ff_cold_high | ff_hot_low | ff_hot_high_highrc | ff_cold_high_highrc | tt_cold | tt_hot | tt_highrc | tt_lowrc | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| function | error_fs | at most 0.02 |  | 0 | 0.00048 | 0.00096 | 0.0024 | 0.0019 | 0.0029 | 0.0014 | 0.00048 | 0.0019 | 0.0014 | 0.00048 | 0.0014 | 0.00096 | met |
+| wakeup | wake_us | at most 20 | us | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | met |
+| convert_power | power_mw |  | mW | 0.281 | 0.37 | 0.273 | 0.307 | 0.275 | 0.37 | 0.399 | 0.338 | 0.249 | 0.269 | 0.375 | 0.273 | 0.422 | recorded |
+| convert_v1_peak | v1_peak_fs |  |  | 0.399 | 0.412 | 0.377 | 0.377 | 0.398 | 0.401 | 0.357 | 0.398 | 0.395 | 0.389 | 0.391 | 0.414 | 0.392 | recorded |
+| convert_v2_peak | v2_peak_fs |  |  | 0.27 | 0.28 | 0.247 | 0.294 | 0.286 | 0.258 | 0.232 | 0.288 | 0.254 | 0.296 | 0.26 | 0.274 | 0.256 | recorded |
+
+### model
+
+| row | figure | limit | unit | ss_hot_low | ss_hot_high | ss_cold_high | ss_cold_low_lowrc | ff_cold_low | ff_cold_high | ff_hot_low | ff_hot_high_highrc | ff_cold_high_highrc | tt_cold | tt_hot | tt_highrc | tt_lowrc | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| model_sndr | sndr_db | at least 80 | dB | no value | no value | no value | no value | no value | no value | no value | no value | 83.9 | no value | no value | no value | no value | met |
+| model_sine_tone | sine_tone_dbfs | at most -92 | dBFS | no value | no value | no value | no value | no value | no value | no value | no value | -100.9 | no value | no value | no value | no value | met |
 
 ## Mismatch at tt
 

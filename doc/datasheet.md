@@ -96,9 +96,9 @@ A scan of the four channels takes 1732 clocks (677 us) at R = 128 and 3268 clock
 | 2 | 2 | VIN2P, VIN2N | temperature |
 | 3 | 3 | VCM on both sides, inside the macro | zero: the word of this channel is the macro's own offset, for firmware to subtract |
 
-ip/hackle_mux.spice puts one bootstrapped NMOS switch on each side of each channel, of the kind that the first integrator samples with (8/0.15 um with a 150 fF bootstrap capacitor), in series with the first integrator's own bootstrapped input switch. Inside the multiplexer, each channel's sel is gated with ph1 and with the bias block's inverted power-down by a NAND on VDDA whose PMOS are long for leakage. Only the selected channel's bootstrap runs on ph1. The others hold their switch gate at VSSA and their bootstrap capacitor charged, so an unselected switch sits at a gate-source voltage of -0.5 V or less for any input from VREFN to VREFP, and PD holds every channel off. The charge on Cs1 is set where the first integrator's top plate opens at ph1e, while both switches in series still hold the bottom plate on the source, so the multiplexer's own charge injection at the end of ph1 does not reach Cs1, and channel 3 samples VCM through the same kind of switch as the others. The switch pair's on-resistance, the crosstalk, the offset between channels and the channel change are under Performance.
+ip/hackle_mux.spice puts one bootstrapped NMOS switch on each side of each channel, of the kind that the first integrator samples with, in series with the first integrator's own bootstrapped input switch. Each is twice int1's (16/0.15 um with a 300 fF bootstrap capacitor), because int1's own switch, on its extraction, takes up to 0.81 kohm of the pair's 1 kohm budget at the coldest, slowest crossing. Inside the multiplexer, each channel's sel is gated with ph1 and with the bias block's inverted power-down by a NAND on VDDA whose PMOS are long for leakage. Only the selected channel's bootstrap runs on ph1. The others hold their switch gate at VSSA and their bootstrap capacitor charged, so an unselected switch sits at a gate-source voltage of -0.5 V or less for any input from VREFN to VREFP, and PD holds every channel off. The charge on Cs1 is set where the first integrator's top plate opens at ph1e, while both switches in series still hold the bottom plate on the source, so the multiplexer's own charge injection at the end of ph1 does not reach Cs1, and channel 3 samples VCM through the same kind of switch as the others. The switch pair's on-resistance, the crosstalk, the offset between channels and the channel change are under Performance.
 
-A channel's source must recharge Cs1 (1 pF a side) in each ph1 from the reference that the last bit chose, and lift the switch's bootstrap capacitor onto the input. In the crosstalk deck at tt, with the bits alternating, a source gave at most 0.61 pC a clock at 0.9 V, 1.11 pC at 1.3 V and 0.85 pC at 0.5 V, and 0.33 uA on average at 0.9 V, where the sampled charge cancels over two clocks and what is left is the bootstrap's. In a conversion the bits follow the input, so the sampled charge averages to zero at any input and the mean current is about the bootstrap's, 2.56 MHz x 150 fF x the input voltage, 0.2 to 0.5 uA. The source impedance of the sign-off benches, 1 kohm with 5 pF to ground, settles each clock's step well inside ph1.
+A channel's source must recharge Cs1 (1 pF a side) in each ph1 from the reference that the last bit chose, and lift the switch's bootstrap capacitor onto the input. In the crosstalk deck at tt, with the bits alternating, a source gave at most 0.66 pC a clock at 0.9 V, 1.19 pC at 1.3 V and 0.85 pC at 0.5 V, and 0.43 uA on average at 0.9 V, where the sampled charge cancels over two clocks and what is left is the bootstrap's. In a conversion the bits follow the input, so the sampled charge averages to zero at any input and the mean current is about the bootstrap's: 0.39 to 0.58 uA at 0.9 V over the three corners, rising with the input voltage. With the sign-off benches' source impedance, 1 kohm with 5 pF to ground, Cs1's bottom plate comes within 1 mV of the pin 14 ns into ph1 after a 0.4 V step and 19 ns after a 0.8 V step at tt (30 ns at the slowest crossing), against a ph1 of 190 ns.
 
 ### Power-down
 

@@ -28,9 +28,11 @@ Each entry is a failure met while designing, with its cause and its fix, followe
 
 **The channel of a conversion could not be set.** The first convert deck with the multiplexer chose its channel with `.param ch={vin_fs < -0.25 ? 0 : ...}` and the other channels' level with `{vin_fs = 0 ? 0.5 : -vin_fs}`, and every run stopped before its transient with "Formula() error". ngspice's parameter expressions compare with `==` and join with `||`, and they read `: -vin_fs` as a wrongly placed negation. The deck now writes `==`, `||` and `0 - vin_fs`, and prints the channel it converts (`channel = 2` at +0.25).
 
-**An on-resistance of the wrong sign would have passed.** Under the planted gating fault (tests/faults/mux_gate.patch) the crosstalk deck printed ron_vrefp_kohm = -22.3, because with every channel closed the current through int1's input at clock 28 flowed the other way, and a negative figure meets a row of at most 1 kOhm. The deck now gives ron_kohm 1e6 when any of the four currents has the wrong sign, with a line that says so. crosstalk_fs failed that run as it should (0.044 at tt).
+**An on-resistance of the wrong sign would have passed.** Under the planted gating fault (tests/faults/mux_gate.patch) the first crosstalk deck printed ron_vrefp_kohm = -22.3, because with every channel closed the current through int1's input at clock 28 flowed the other way, and a negative figure meets a row of at most 1 kOhm. The deck now gives ron_kohm 1e6 when any of its four currents has the wrong sign, with a line that says so. crosstalk_fs failed that run as it should (0.044 at tt).
 
-**What the multiplexer costs a conversion.** One convert run at ss_cold, +0.25 of full scale, took 222 s of CPU with the multiplexer against 167 s without it (the same deck on e17de14, both on this machine at once with one other run). A 40 us profile of the same run with `rusage all` gave 2569 circuit equations against 1939 and 23 179 accepted time points against 22 449 (+3%), so the cost is in each time point: matrix load 56.6 s against 41.4 s and factoring 20.4 s against 14.9 s. The kit's MOSFET model gives each of the 112 new devices about five internal nodes. Run times below gives what was done about it.
+**The first on-resistance was read while the bootstraps still rose, and the pair missed 1 kOhm at one crossing.** The first crosstalk deck read the on-resistance during the settling itself, where the voltage from the channel pin to Cs1's bottom plate had fallen to 20 mV. In the crossing run of the first multiplexer (an 8/0.15 um switch with 150 fF, as int1's), ss_cold_low_lowrc (ss, -40 C, 1.62 V, low R and C) gave 1.22 kOhm at 1.3 V against the 1 kOhm budget, 1.03 kOhm of it in int1's own switch, and 1.10 kOhm with no multiplexer at all. At that moment, 13 ns into ph1, int1's gate was at 2.24 V and still rising to 2.32 V, and on int1's extraction its bootstrap lifts the gate 1.02 V above a 1.3 V input, against 1.21 V on its schematic (scratch runs with `--schematic`). A trial with the multiplexer switch twice as wide read int1's part as 0.58 kOhm, only because the reading came at another point of the gate's rise, so the figure was not an on-resistance. The deck now reads it with both switches fully on: 60 ns into ph1 the channel's source ramps by 20 mV in 20 ns, and the pin-to-plate voltage over the current into int1 is read 12 ns into the ramp. That gave 1.012 kOhm at 1.3 V at ss_cold_low_lowrc with the first multiplexer, still over the budget, with about 0.8 kOhm in int1's switch, which this step may not change. The multiplexer switch is now 16/0.15 um with a 300 fF bootstrap capacitor, twice int1's, and the pair reads 0.896 kOhm there (0.084 kOhm of it the multiplexer's, 0.812 kOhm int1's). The time for the bottom plate to come within 1 mV of the pin after a 0.8 V step is 29.9 ns there against 30.7 ns before, because the source's own 1 kOhm and 5 pF set most of it.
+
+**What the multiplexer costs a conversion.** One convert run at ss_cold, +0.25 of full scale, took 222 s of CPU with the first multiplexer (the same devices as now, with an 8/0.15 um switch) against 167 s without it (the same deck on e17de14, both on this machine at once with one other run). A 40 us profile of the same run with `rusage all` gave 2569 circuit equations against 1939 and 23 179 accepted time points against 22 449 (+3%), so the cost is in each time point: matrix load 56.6 s against 41.4 s and factoring 20.4 s against 14.9 s. The kit's MOSFET model gives each of the 112 new devices about five internal nodes. Run times below gives what was done about it.
 
 ## Bias
 
