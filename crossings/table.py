@@ -20,10 +20,10 @@ USUAL_SEEDS = [1, 2, 3, 4]
 
 # Findings are written by hand after reading the tables below them.
 FINDINGS = """\
-The two runs read ip/hackle_int1.spice with two wordings of one size comment (xmbnx), and with the same
-devices. Every binding row holds at all 13 crossing corners, and the whole macro converts +0.25 of full scale
-within 0.0014 of full scale at each of them, so no block was changed for the crossings. These figures come closest
-to a bound or behave differently from the sign-off corners.
+Both runs read the netlists of the commit named above. Every binding row holds at all 13 crossing corners, and the
+whole macro, with the input multiplexer in front of int1, converts +0.25 of full scale on channel 2 within 0.0029 of
+full scale at each of them (ff_cold_high), against 0.0014 before the multiplexer. These figures come closest to a
+bound or behave differently from the sign-off corners.
 
 | corner | bench | figure | value | bound |
 |---|---|---|---|---|
@@ -32,7 +32,8 @@ to a bound or behave differently from the sign-off corners.
 | ff_cold_high | clkgen | gap21_ns | 2.78 ns | at least 2.5 ns |
 | ff_cold_high | clkgen | early lead of ph1e and ph2e | 0.90 ns | none (the clock notes aim at 1 to 2 ns) |
 | ss_cold_high | int_step | int1_step1_d0_mv | 184 mV of 200 mV | none |
-| tt_lowrc | convert | power_mw | 0.421 mW | none at this corner (0.55 mW at tt) |
+| tt_lowrc | convert | power_mw | 0.422 mW | none at this corner (0.55 mW at tt) |
+| ss_cold_low_lowrc | crosstalk | ron_kohm, multiplexer and int1 switches in series at 1.3 V | 0.896 kohm | at most 1 kohm |
 
 The lock window scales with VDDA over the bias current, so it is shortest at low supply with the bias at its
 highest (13.8 uA into int1 at ff_hot_low) and longest at 1.98 V with high resistors (6.4 uA at
@@ -42,6 +43,13 @@ int1 now settles its largest step at every crossing. At ff_cold_high_highrc, whe
 the 320 mV step of int_step moves by 0.013 mV over the last 55 ns of ph2, against 223 mV before OTA1 was
 redesigned with 2.5 times its fold current. The model bench run once at that crossing gives 83.9 dB and a
 largest in-band tone of -100.9 dBFS for the -6 dBFS sine.
+
+The multiplexer's switch and int1's switch in series come closest to their 1 kohm budget at ss_cold_low_lowrc, at
+1.3 V: 0.896 kohm, of which 0.81 kohm is int1's own switch on its extraction. There, 13 ns into ph1, int1's gate
+stood 0.94 V above a 1.3 V input on its extraction against 1.21 V on its schematic. The first multiplexer, with a switch and a bootstrap
+capacitor as large as int1's, gave 1.012 kohm there, so the multiplexer's switch is now twice int1's (doc/notes.md,
+Input multiplexer). Across the crossings the pair spans 0.135 to 0.896 kohm, and a 0.5 full-scale step on an
+unselected channel moves the selected channel's sampled value by at most 1.2e-8 of full scale (ff_hot_low).
 
 The first step after reset is slow at ss_cold_high (184 mV of 200 mV, still moving by 5 mV at the end of
 ph2). This is the start-up of the PMOS top-plate switches at a 0.9 V virtual ground that the design notes

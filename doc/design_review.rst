@@ -309,9 +309,14 @@ plainly that the part is not built yet.
      - The multiplexer step is costed at about 55 CPU-minutes and finds its
        savings before it lands, with no row, corner, sample or fault
        dropped. convert takes its channel from its input.
-     - Not built yet: the multiplexer stands in signoff/pending. The CI
-       duration and CPU-minutes of the decimator step are in doc/notes.md
-       (Run times) as the figures before the multiplexer.
+     - CI before and after the multiplexer in doc/notes.md (Run times)
+       and the README: 27 min 56 s and 168.6 CPU-minutes (04b9e14), then
+       32 min 40 s and 219.6 CPU-minutes (8014d68), with every row,
+       sample, corner, input and fault kept and convert's channel
+       following its input. Three attempts at savings are recorded there,
+       two kept (device bypass in the conversions, an earlier channel
+       change in scan). CI stays over 30 minutes and 175 CPU-minutes, and
+       signoff/pending says so (ci_time).
 
 Cases from verification
 -----------------------

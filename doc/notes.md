@@ -30,7 +30,7 @@ Each entry is a failure met while designing, with its cause and its fix, followe
 
 **An on-resistance of the wrong sign would have passed.** Under the planted gating fault (tests/faults/mux_gate.patch) the first crosstalk deck printed ron_vrefp_kohm = -22.3, because with every channel closed the current through int1's input at clock 28 flowed the other way, and a negative figure meets a row of at most 1 kOhm. The deck now gives ron_kohm 1e6 when any of its four currents has the wrong sign, with a line that says so. crosstalk_fs failed that run as it should (0.044 at tt).
 
-**The first on-resistance was read while the bootstraps still rose, and the pair missed 1 kOhm at one crossing.** The first crosstalk deck read the on-resistance during the settling itself, where the voltage from the channel pin to Cs1's bottom plate had fallen to 20 mV. In the crossing run of the first multiplexer (an 8/0.15 um switch with 150 fF, as int1's), ss_cold_low_lowrc (ss, -40 C, 1.62 V, low R and C) gave 1.22 kOhm at 1.3 V against the 1 kOhm budget, 1.03 kOhm of it in int1's own switch, and 1.10 kOhm with no multiplexer at all. At that moment, 13 ns into ph1, int1's gate was at 2.24 V and still rising to 2.32 V, and on int1's extraction its bootstrap lifts the gate 1.02 V above a 1.3 V input, against 1.21 V on its schematic (scratch runs with `--schematic`). A trial with the multiplexer switch twice as wide read int1's part as 0.58 kOhm, only because the reading came at another point of the gate's rise, so the figure was not an on-resistance. The deck now reads it with both switches fully on: 60 ns into ph1 the channel's source ramps by 20 mV in 20 ns, and the pin-to-plate voltage over the current into int1 is read 12 ns into the ramp. That gave 1.012 kOhm at 1.3 V at ss_cold_low_lowrc with the first multiplexer, still over the budget, with about 0.8 kOhm in int1's switch, which this step may not change. The multiplexer switch is now 16/0.15 um with a 300 fF bootstrap capacitor, twice int1's, and the pair reads 0.896 kOhm there (0.084 kOhm of it the multiplexer's, 0.812 kOhm int1's). The time for the bottom plate to come within 1 mV of the pin after a 0.8 V step is 29.9 ns there against 30.7 ns before, because the source's own 1 kOhm and 5 pF set most of it.
+**The first on-resistance was read while the bootstraps still rose, and the pair missed 1 kOhm at one crossing.** The first crosstalk deck read the on-resistance during the settling itself, where the voltage from the channel pin to Cs1's bottom plate had fallen to 20 mV. In the crossing run of the first multiplexer (an 8/0.15 um switch with 150 fF, as int1's), ss_cold_low_lowrc (ss, -40 C, 1.62 V, low R and C) gave 1.22 kOhm at 1.3 V against the 1 kOhm budget, 1.03 kOhm of it in int1's own switch, and 1.10 kOhm with no multiplexer at all. At that moment, 13 ns into ph1, int1's gate was at 2.24 V and still rising to 2.32 V, 0.94 V above the 1.3 V input, where a scratch run on int1's schematic (`--schematic`) had it at 2.51 V. A trial with the multiplexer switch twice as wide read int1's part as 0.58 kOhm, only because the reading came at another point of the gate's rise, so the figure was not an on-resistance. The deck now reads it with both switches fully on: 60 ns into ph1 the channel's source ramps by 20 mV in 20 ns, and the pin-to-plate voltage over the current into int1 is read 12 ns into the ramp. That gave 1.012 kOhm at 1.3 V at ss_cold_low_lowrc with the first multiplexer, still over the budget, with about 0.8 kOhm in int1's switch, which this step may not change. The multiplexer switch is now 16/0.15 um with a 300 fF bootstrap capacitor, twice int1's, and the pair reads 0.896 kOhm there (0.084 kOhm of it the multiplexer's, 0.812 kOhm int1's). The time for the bottom plate to come within 1 mV of the pin after a 0.8 V step is 29.9 ns there against 30.7 ns before, because the source's own 1 kOhm and 5 pF set most of it.
 
 **What the multiplexer costs a conversion.** One convert run at ss_cold, +0.25 of full scale, took 222 s of CPU with the first multiplexer (the same devices as now, with an 8/0.15 um switch) against 167 s without it (the same deck on e17de14, both on this machine at once with one other run). A 40 us profile of the same run with `rusage all` gave 2569 circuit equations against 1939 and 23 179 accepted time points against 22 449 (+3%), so the cost is in each time point: matrix load 56.6 s against 41.4 s and factoring 20.4 s against 14.9 s. The kit's MOSFET model gives each of the 112 new devices about five internal nodes. Run times below gives what was done about it.
 
@@ -266,6 +266,18 @@ The SNDR moves by up to 0.56 dB. Running the model with the earlier parameters a
 
 **CI with the decimator inside its half hour.** .ci/run on a clean clone of 04b9e14 under /tmp/ci/Clean_Clone, with an empty HOME, on the same machine with nothing else running: 27 min 56 s and 168.6 CPU-minutes of user time (make test 1675 s: spec step of hackle.toml 1394 s, its faults 263 s), with SIGNOFF PASS for both configurations and all six faults caught. These are the figures before the input multiplexer. The conversion at tt and +0.25 now runs for 426 s from the start of the spec step, the five faults took 263 s (dh_delay_cap's three model runs took 86 s at tt and 168 and 174 s at ss_cold and ff_hot, which overlapped), and the spec step ends on the flow, which starts 1124 s in and runs 268 s against 67 s for the sequencer alone. Against the first run of the decimator, the run-minutes of the spec step fell from 164.8 to 162.4. The worst dc_transfer moved from 0.0029 (ff_hot, +0.5, sample 3) to 0.0024 (tt, +0.5, sample 3): the macro netlist gained the new pins, bridges and loads, the solver takes other time points, and the loop can carry that into a bit, as the finger merge did (above).
 
+**CI with the multiplexer over its half hour.** .ci/run on a clean clone of 8014d68 under /tmp/ci/Clean_Clone, with an empty HOME, on this machine's 8 CPUs with nothing else running: 32 min 40 s and 219.6 CPU-minutes of user time (make test 1959 s: spec step of hackle.toml 1674 s, its faults 263 s), with SIGNOFF PASS for both configurations and all seven faults caught, mux_gate among them. Before the multiplexer (04b9e14, above) it took 27 min 56 s and 168.6 CPU-minutes. The spec step's run-minutes rose from 162.4 to 211.9: convert from 112.0 to 139.9 (the longest run, tt at +0.25 to the first word, from 426 s to 530 s), agreement from 28.5 to 34.3, and the new scan and crosstalk runs took 12.9 and 1.8. The plan costed the step at about 55 CPU-minutes, and it took 51. The faults took the same 263 s, as dh_delay_cap's model runs set them, and mux_gate's three crosstalk runs took about 2 CPU-minutes beside them.
+
+Three attempts at savings, none of which drops a row, sample, corner, input or fault. The first two are in the run above.
+
+| attempt | measured on | gain | figures | kept |
+|---|---|---|---|---|
+| device bypass (`.option bypass=1`) in convert and scan | one convert run at ss_cold, +0.25, with the first multiplexer, three runs at once; and one at tt, +0.5 | 191 s against 222 s of CPU (-14%); 191 s against 220 s at tt | wake_us the same to the printed digit, power 0.20186 against 0.20196 mW, mean 0.24952 against 0.24904 (one step of the triangular mean) | yes |
+| the scan's channel change 2.7 us after VALID in place of 17.8 us | the scan deck at tt | 96 us of simulation in place of 111 us (-14%); 259 s with the bypass against 333 s for the first deck without it | channel_change_us 19.728 us and channel_change_fs 0.000962 in both | yes |
+| device bypass in bounce | one bounce run at ss_cold | 194 s against 222 s (-13%), about 1.3 CPU-minutes over the three corners | lock_ns 99 and 121.2 ns against 96 and 120.2 ns, decision_ns 59.2 against 59.2 and 60.2 ns | no: the lock window moved by up to 3 ns for a small gain |
+
+Without the first two, by the same ratios, the spec step would have taken about 30 more run-minutes. What is left is the multiplexer's share of every conversion: 112 devices, each with about five internal nodes, in the 39 convert runs, the nine agreement runs and the three scan runs. The plan's other choice, one bootstrap capacitor a side steered to the selected switch, would add about half as many devices, but the multiplexer keeps a charged bootstrap on every unselected switch, eight held in power-down, and that alternative was not tried. So CI stays over its 30 minutes and 175 CPU-minutes, with the best figures above, and signoff/pending says so (ci_time).
+
 ## Open points
 
 ### Clock phases
@@ -297,6 +309,14 @@ convert once flipped the quantizer on a long time step (tt_cold, in an earlier c
 ### Decimator and channel sequencer
 
 - The flow's leakage report gives hackle_digital 17.6 uW on VDDD in power-down at the fast library at 100 C (about 9 uA), against 7.3 nW at typical. The specification's power-down row covers the analog supply only, so no row holds this figure. The switching of the sequencer's flip-flops and clock tree while CLK runs in power-down is not estimated.
-- The input multiplexer is not built. sel[3:0] ends on its wire load in ip/hackle.spice, every channel converts VINP and VINN, and the channel change, crosstalk and per-channel DC transfer are not simulated on transistors. The logic bench maps sel to the model's input instead.
 - The first word is checked on transistors at tt only, at +0.25 of full scale with SEL = 2 and R = 128. Words at R = 256, a scan and a channel change run only in the logic bench around the model.
 - convert goes on to the first word wherever it runs at +0.25 of full scale and 1.8 V, so the four 1.8 V corners of crossings/hackle_crossings.toml (`make crossings`, outside CI) also run to 180 us. That configuration reads no word figure.
+
+### Input multiplexer
+
+- The multiplexer is a schematic with estimated wire loads (10 fF on each output), not drawn. Its on-resistance at the coldest crossing depends mostly on int1's drawn switch, whose bootstrap on the extraction lifts the gate less than on the schematic; a redraw of int1's bootstrap would give the pair more room than the multiplexer's width does.
+- The crosstalk deck drives int1 and the multiplexer from ideal phases with int_step's timing, not from hackle_clkgen, and holds int1's bits alternating, not from a loop. Its crosstalk figure is the change of the sampled value between clocks of the same bit history. The input current of a converting loop was not measured; the datasheet's mean current is the bootstrap's part, read with alternating bits at 0.9 V.
+- The channel-to-channel offsets were run with mismatch at tt only (eight samples), outside CI.
+- crossings/hackle_lock_case.toml (lock_edge on the whole macro) now lists the multiplexer, but it was not rerun with it.
+- The scan bench changes SEL once, from channel 0 to channel 1. A scan through all four channels with SCAN high runs only in the logic bench around the model.
+
