@@ -48,8 +48,8 @@ xi_n g gb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 .subckt hackle_mux_switch vdda vssa in out g gb
 xsw in bg out vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ twice int1's switch: 0.08 kohm beside int1's 0.81 kohm at 1.3 V at ss, -40 C, 1.62 V, low R and C
 xbcap by bx sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 300 fF, about 8 times the gate load
-xbchg by bg vdda by sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges 150 fF within a phase, and holds it charged while unselected
-xbbot bx gb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges 150 fF within a phase
+xbchg by bg vdda by sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges 300 fF within a phase, and holds it charged while unselected
+xbbot bx gb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges 300 fF within a phase
 xboff bk gb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the gate at VSSA while unselected
 xbcas bg vdda bk vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the boosted gate off xboff
 xbtop by bq bg by sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long because it holds the rail when off
