@@ -97,9 +97,9 @@ cvalid valid 0 20f
 * doubles the run time; the analog default of 7 gave the same wake-up time
 * and power to four digits at tt. KLU takes a further 25% off against Sparse.
 * Device bypass skips a device whose terminal voltages moved by less than the
-* tolerances since its last evaluation, such as the multiplexer's unselected
-* channels: 14% less CPU at ss_cold, +0.25, the same power to 0.05% and wake-up
-* time to the printed digit, and a mean one bit weight apart (doc/notes.md).
+* tolerances since its last evaluation (the multiplexer's unselected channels
+* hold still): 14% less CPU at ss_cold, +0.25, the same power to 0.05% and
+* wake-up time to the printed digit, and a mean one step apart (doc/notes.md).
 .option xtrtol=7 klu bypass=1
 
 * The run at tt and +0.25 of full scale, which the function_tt row reads, goes

@@ -6,7 +6,7 @@ hackle scan: a channel change mid-conversion, whole macro with the sequencer
 .csparam vddd={vddd}
 
 * Wake on channel 0 at -0.5 of full scale, then SEL moves to channel 1 at +0.5
-* in the middle of a clock period, 2.7 us after VALID, while the first word's
+* in the middle of a clock period, 2.9 us after VALID, while the first word's
 * bits are being summed. channel_change_us runs
 * from the SEL edge to the new VALID, and channel_change_fs is the error of the
 * triangular mean of the 128 bits after it (tools/mean_code.py).

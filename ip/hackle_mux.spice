@@ -1,7 +1,7 @@
 * hackle_mux: input multiplexer, one bootstrapped switch a channel and side
 *
 * Channels: 0 laser bias, 1 received power, 2 temperature, 3 zero (both sides
-* at VCM). out_p and out_n drive int1's inp and inn, in series with int1's own
+* at VCM). outp and outn drive int1's inp and inn, in series with int1's own
 * bootstrapped switch, so the charge on Cs1 is still set where int1's top plate
 * opens at ph1e. Each switch is clocked by its sel AND ph1 AND pdb: the selected
 * channel's bootstrap runs on ph1, the others hold their switch gate at VSSA and

@@ -98,7 +98,7 @@ A scan of the four channels takes 1732 clocks (677 us) at R = 128 and 3268 clock
 
 ip/hackle_mux.spice puts one bootstrapped NMOS switch on each side of each channel, of the kind that the first integrator samples with, in series with the first integrator's own bootstrapped input switch. Each is twice int1's (16/0.15 um with a 300 fF bootstrap capacitor), because int1's own switch, on its extraction, takes up to 0.81 kohm of the pair's 1 kohm budget at the coldest, slowest crossing. Inside the multiplexer, each channel's sel is gated with ph1 and with the bias block's inverted power-down by a NAND on VDDA whose PMOS are long for leakage. Only the selected channel's bootstrap runs on ph1. The others hold their switch gate at VSSA and their bootstrap capacitor charged, so an unselected switch sits at a gate-source voltage of -0.5 V or less for any input from VREFN to VREFP, and PD holds every channel off. The charge on Cs1 is set where the first integrator's top plate opens at ph1e, while both switches in series still hold the bottom plate on the source, so the multiplexer's own charge injection at the end of ph1 does not reach Cs1, and channel 3 samples VCM through the same kind of switch as the others. The switch pair's on-resistance, the crosstalk, the offset between channels and the channel change are under Performance.
 
-A channel's source must recharge Cs1 (1 pF a side) in each ph1 from the reference that the last bit chose, and lift the switch's bootstrap capacitor onto the input. In the crosstalk deck at tt, with the bits alternating, a source gave at most 0.66 pC a clock at 0.9 V, 1.19 pC at 1.3 V and 0.85 pC at 0.5 V, and 0.43 uA on average at 0.9 V, where the sampled charge cancels over two clocks and what is left is the bootstrap's. In a conversion the bits follow the input, so the sampled charge averages to zero at any input and the mean current is about the bootstrap's: 0.39 to 0.58 uA at 0.9 V over the three corners, rising with the input voltage. With the sign-off benches' source impedance, 1 kohm with 5 pF to ground, Cs1's bottom plate comes within 1 mV of the pin 14 ns into ph1 after a 0.4 V step and 19 ns after a 0.8 V step at tt (30 ns at the slowest crossing), against a ph1 of 190 ns.
+A channel's source must recharge Cs1 (1 pF a side) in each ph1 from the reference that the last bit chose, and lift the switch's bootstrap capacitor onto the input. In the crosstalk run at tt of the sign-off run under Performance (int1 extracted, the multiplexer as schematic), with the bits alternating, a source gave at most 0.66 pC a clock at 0.9 V, 1.19 pC at 1.3 V and 0.85 pC at 0.5 V, and 0.43 uA on average at 0.9 V, where the sampled charge cancels over two clocks and what is left is the bootstrap's. In a conversion the bits follow the input, so the sampled charge averages to zero at any input and the mean current is about the bootstrap's: 0.39 to 0.58 uA at 0.9 V over the three corners, rising with the input voltage. With the sign-off benches' source impedance, 1 kohm with 5 pF to ground, Cs1's bottom plate comes within 1 mV of the pin 14 ns into ph1 after a 0.4 V step and 19 ns after a 0.8 V step at tt (same run), and 30 ns at the slowest crossing (doc/crossings.md), against a ph1 of 190 ns.
 
 ### Power-down
 
@@ -114,7 +114,7 @@ The digital part draws VDDD leakage in power-down, plus the switching of the seq
 
 ## Performance
 
-Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signoff run signoff/hackle_int1.toml` beside it), made on 2026-12-26 by .ci/run on a clean clone of 8014d68 with an empty HOME. Its verdict was SIGNOFF PASS for both configurations. Later commits changed documents, plots, two size comments in ip/hackle_mux.spice, the hand-written findings in crossings/table.py and a row of signoff/pending under the project's own key, none of which changes what a check simulates or judges. A row's worst figure is over the corners it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The source column says what was simulated: "extracted" where the bench holds hackle_int1 as Magic's extraction of its layout, with each device's fingers merged back into one instance by layout/merge_fingers.py, and the other blocks, the input multiplexer among them, as schematics with estimated wire loads, "schematic" where no drawn block is in the bench, and "model" where the figure comes from the real-number model with parameters from transistor runs at the same corner. signoff's own table says "met on the schematic" for every row of this configuration, including those whose benches hold the extracted int1.
+Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signoff run signoff/hackle_int1.toml` beside it), made on 2026-12-26 by .ci/run on a clean clone of 8014d68 with an empty HOME. Its verdict was SIGNOFF PASS for both configurations. Later commits changed documents, plots, comments in ip/hackle_mux.spice, benches/convert.sp and benches/scan.sp, the hand-written findings in crossings/table.py and a row of signoff/pending under the project's own key, none of which changes what a check simulates or judges. A row's worst figure is over the corners it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The source column says what was simulated: "extracted" where the bench holds hackle_int1 as Magic's extraction of its layout, with each device's fingers merged back into one instance by layout/merge_fingers.py, and the other blocks, the input multiplexer among them, as schematics with estimated wire loads, "schematic" where no drawn block is in the bench, and "model" where the figure comes from the real-number model with parameters from transistor runs at the same corner. signoff's own table says "met on the schematic" for every row of this configuration, including those whose benches hold the extracted int1.
 
 | row | limit | worst figure | at | source | bench |
 |---|---|---|---|---|---|

@@ -30,9 +30,11 @@ Each entry is a failure met while designing, with its cause and its fix, followe
 
 **An on-resistance of the wrong sign would have passed.** Under the planted gating fault (tests/faults/mux_gate.patch) the first crosstalk deck printed ron_vrefp_kohm = -22.3, because with every channel closed the current through int1's input at clock 28 flowed the other way, and a negative figure meets a row of at most 1 kOhm. The deck now gives ron_kohm 1e6 when any of its four currents has the wrong sign, with a line that says so. crosstalk_fs failed that run as it should (0.044 at tt).
 
-**The first on-resistance was read while the bootstraps still rose, and the pair missed 1 kOhm at one crossing.** The first crosstalk deck read the on-resistance during the settling itself, where the voltage from the channel pin to Cs1's bottom plate had fallen to 20 mV. In the crossing run of the first multiplexer (an 8/0.15 um switch with 150 fF, as int1's), ss_cold_low_lowrc (ss, -40 C, 1.62 V, low R and C) gave 1.22 kOhm at 1.3 V against the 1 kOhm budget, 1.03 kOhm of it in int1's own switch, and 1.10 kOhm with no multiplexer at all. At that moment, 13 ns into ph1, int1's gate was at 2.24 V and still rising to 2.32 V, 0.94 V above the 1.3 V input, where a scratch run on int1's schematic (`--schematic`) had it at 2.51 V. A trial with the multiplexer switch twice as wide read int1's part as 0.58 kOhm, only because the reading came at another point of the gate's rise, so the figure was not an on-resistance. The deck now reads it with both switches fully on: 60 ns into ph1 the channel's source ramps by 20 mV in 20 ns, and the pin-to-plate voltage over the current into int1 is read 12 ns into the ramp. That gave 1.012 kOhm at 1.3 V at ss_cold_low_lowrc with the first multiplexer, still over the budget, with about 0.8 kOhm in int1's switch, which this step may not change. The multiplexer switch is now 16/0.15 um with a 300 fF bootstrap capacitor, twice int1's, and the pair reads 0.896 kOhm there (0.084 kOhm of it the multiplexer's, 0.812 kOhm int1's). The time for the bottom plate to come within 1 mV of the pin after a 0.8 V step is 29.9 ns there against 30.7 ns before, because the source's own 1 kOhm and 5 pF set most of it.
+**The first on-resistance was read while the bootstraps still rose, and the pair missed 1 kOhm at one crossing.** The first crosstalk deck read the on-resistance during the settling itself, where the voltage from the channel pin to Cs1's bottom plate had fallen to 20 mV. In the crossing run of the first multiplexer (an 8/0.15 um switch with 150 fF, as int1's), ss_cold_low_lowrc (ss, -40 C, 1.62 V, low R and C) gave 1.22 kOhm at 1.3 V against the 1 kOhm budget, 1.03 kOhm of it in int1's own switch, and 1.10 kOhm with no multiplexer at all. At that moment, 13 ns into ph1, int1's gate was at 2.24 V and still rising to 2.32 V, 0.94 V above the 1.3 V input, where a scratch run on int1's schematic (`--schematic`) had it at 2.51 V. A trial with the multiplexer switch twice as wide read int1's part as 0.58 kOhm, only because the reading came at another point of the gate's rise, so the figure was not an on-resistance. The deck now reads it with both switches fully on: 60 ns into ph1 the channel's source ramps by 20 mV in 20 ns, and the pin-to-plate voltage over the current into int1 is read 12 ns into the ramp. In scratch runs of that deck at ss_cold_low_lowrc (`signoff sim crossings/hackle_crossings.toml crosstalk`, the multiplexer as schematic, int1 as Magic's extraction), that gave 1.012 kOhm at 1.3 V with the first multiplexer, still over the budget, with about 0.8 kOhm in int1's switch, which this step may not change. The multiplexer switch is now 16/0.15 um with a 300 fF bootstrap capacitor, twice int1's, and the pair reads 0.896 kOhm there (0.084 kOhm of it the multiplexer's, 0.812 kOhm int1's). The time for the bottom plate to come within 1 mV of the pin after a 0.8 V step is 29.9 ns there against 30.7 ns before, because the source's own 1 kOhm and 5 pF set most of it.
 
-**What the multiplexer costs a conversion.** One convert run at ss_cold, +0.25 of full scale, took 222 s of CPU with the first multiplexer (the same devices as now, with an 8/0.15 um switch) against 167 s without it (the same deck on e17de14, both on this machine at once with one other run). A 40 us profile of the same run with `rusage all` gave 2569 circuit equations against 1939 and 23 179 accepted time points against 22 449 (+3%), so the cost is in each time point: matrix load 56.6 s against 41.4 s and factoring 20.4 s against 14.9 s. The kit's MOSFET model gives each of the 112 new devices about five internal nodes. Run times below gives what was done about it.
+**Channel 0's offset was read too soon after reset.** The first crosstalk deck read channel 0's sampled value at clock 5, one clock after int1's reset ended, and the others three clocks after their selection. Channel 0 came out at -6.0e-7 of full scale against channel 3, the others at -1.4e-7 and -1.3e-7 (tt). The deck now reads channel 0 at clock 21, three clocks after it is selected again, like the others, and gives -1.35e-7.
+
+**What the multiplexer costs a conversion.** One convert run at ss_cold, +0.25 of full scale (`signoff sim`, one run at one corner), took 222 s of CPU with the first multiplexer (the same devices as now, with an 8/0.15 um switch) against 167 s without it (the same deck on e17de14, both on this machine at once with one other run). A 40 us profile of the same run with `rusage all` gave 2569 circuit equations against 1939 and 23 179 accepted time points against 22 449 (+3%), so the cost is in each time point: matrix load 56.6 s against 41.4 s and factoring 20.4 s against 14.9 s. The kit's MOSFET model gives each of the 112 new devices about five internal nodes. Run times below gives what was done about it.
 
 ## Bias
 
@@ -273,7 +275,7 @@ Three attempts at savings, none of which drops a row, sample, corner, input or f
 | attempt | measured on | gain | figures | kept |
 |---|---|---|---|---|
 | device bypass (`.option bypass=1`) in convert and scan | one convert run at ss_cold, +0.25, with the first multiplexer, three runs at once; and one at tt, +0.5 | 191 s against 222 s of CPU (-14%); 191 s against 220 s at tt | wake_us the same to the printed digit, power 0.20186 against 0.20196 mW, mean 0.24952 against 0.24904 (one step of the triangular mean) | yes |
-| the scan's channel change 2.7 us after VALID in place of 17.8 us | the scan deck at tt | 96 us of simulation in place of 111 us (-14%); 259 s with the bypass against 333 s for the first deck without it | channel_change_us 19.728 us and channel_change_fs 0.000962 in both | yes |
+| the scan's channel change 2.9 us after VALID in place of 17.8 us | the scan deck at tt | 96 us of simulation in place of 111 us (-14%); 259 s with the bypass against 333 s for the first deck without it | channel_change_us 19.728 us and channel_change_fs 0.000962 in both | yes |
 | device bypass in bounce | one bounce run at ss_cold | 194 s against 222 s (-13%), about 1.3 CPU-minutes over the three corners | lock_ns 99 and 121.2 ns against 96 and 120.2 ns, decision_ns 59.2 against 59.2 and 60.2 ns | no: the lock window moved by up to 3 ns for a small gain |
 
 Without the first two, by the same ratios, the spec step would have taken about 30 more run-minutes. What is left is the multiplexer's share of every conversion: 112 devices, each with about five internal nodes, in the 39 convert runs, the nine agreement runs and the three scan runs. The plan's other choice, one bootstrap capacitor a side steered to the selected switch, would add about half as many devices, but the multiplexer keeps a charged bootstrap on every unselected switch, eight held in power-down, and that alternative was not tried. So CI stays over its 30 minutes and 175 CPU-minutes, with the best figures above, and signoff/pending says so (ci_time).
