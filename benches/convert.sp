@@ -93,6 +93,7 @@ cvalid valid 0 20f
 + v(xdut.xcore.v2p) v(xdut.xcore.v2n)
 + v(word_valid) v(word15) v(word14) v(word13) v(word12) v(word11) v(word10) v(word9) v(word8)
 + v(word7) v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0) v(ch1) v(ch0) v(ovr)
++ v(xdut.xcore.xquant.trig) v(xdut.xcore.xquant.x2.lock)
 * XSPICE bridges cut the truncation-error tolerance to 1, which more than
 * doubles the run time; the analog default of 7 gave the same wake-up time
 * and power to four digits at tt. KLU takes a further 25% off against Sparse.
@@ -112,6 +113,9 @@ if word_run
 else
   tran 5n 73.2u
 end
+
+* trigger and lock, for decisions taken inside a lock window
+wrdata lock.txt v(pd) v(xdut.xcore.xquant.trig) v(xdut.xcore.xquant.x2.lock)
 
 echo "channel = $&ch"
 

@@ -82,13 +82,15 @@ xdut vdda vssa vddd vssd clk pd vin0p vin0n vin1p vin1n vin2p vin2n vrefp vrefn 
 cdata data 0 20f
 cvalid valid 0 20f
 
-.save v(data) v(valid) v(xdut.mux_sel1) v(xdut.int_rst)
+.save v(data) v(valid) v(xdut.mux_sel1) v(xdut.int_rst) v(pd)
++ v(xdut.xcore.xquant.trig) v(xdut.xcore.xquant.x2.lock)
 * as convert: the analog truncation-error tolerance for the bridges, KLU and
 * device bypass
 .option xtrtol=7 klu bypass=1
 
 .control
 tran 5n 96u
+wrdata lock.txt v(pd) v(xdut.xcore.xquant.trig) v(xdut.xcore.xquant.x2.lock)
 
 * the old VALID, its fall at the change and the new VALID
 meas tran t_valid when v(valid)={vdd/2} rise=1

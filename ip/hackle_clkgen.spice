@@ -1,6 +1,6 @@
 * hackle_clkgen: clock gating and non-overlapping two-phase clocks
 
-.subckt hackle_clkgen vdda vssa clk clk_en ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
+.subckt hackle_clkgen vdda vssa clk clk_en ph1 ph1b ph1eb ph2 ph2b ph2eb
 
 * enable inverter
 xce_n ceb clk_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static in operation
@@ -48,13 +48,13 @@ xr1_n2 n1 gb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.1
 * ph1 chain
 xa11_n p1a1 n1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper 1
 xa11_p p1a1 n1 vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper 1
-xa12_n p1a2 p1a1 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper 2, drives a driver and a predriver
+xa12_n p1a2 p1a1 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper 2, drives a driver and a buffer
 xa12_p p1a2 p1a1 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ taper 2
-xa13_n p1a3 p1a2 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver
-xa13_p p1a3 p1a2 vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ predriver
+xa13_n p1a3 p1a2 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ buffers the slow stage off the driver taper
+xa13_p p1a3 p1a2 vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ buffers the slow stage off the driver taper
 xs11_n p1d1 p1a3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow, sets the early lead with its capacitor
 xs11_p p1d1 p1a3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow
-xc1d1 p1d1 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 8 fF, trims the early lead to 1.35 ns at tt
+xc1d1 p1d1 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 8 fF, trims the early lead to 1.24 ns at tt
 xs12_n p1d2 p1d1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow, sets the early lead with the predriver gates
 xs12_p p1d2 p1d1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow
 xa14_n p1a4 p1d2 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver
@@ -63,10 +63,9 @@ xa15_n p1a5 p1a4 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.
 xa15_p p1a5 p1a4 vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ predriver
 
 * ph1 drivers
+* The integrators switch on the inverted early phase alone, so ph1e has no driver.
 xd1eb_n ph1eb p1a2 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 1 pF in 1 ns at ss
 xd1eb_p ph1eb p1a2 vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 1 pF in 1.5 ns at ss
-xd1e_n ph1e p1a3 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 1 pF in 1 ns at ss
-xd1e_p ph1e p1a3 vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 1 pF in 1.5 ns at ss, off across the rail in power-down
 xd1b_n ph1b p1a4 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 1 pF in 1 ns at ss
 xd1b_p ph1b p1a4 vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 1 pF in 1.5 ns at ss
 xd1_n ph1 p1a5 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 1 pF in 1 ns at ss
@@ -91,13 +90,13 @@ xr2_n3 n2 clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.
 * ph2 chain
 xa21_n p2a1 n2 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper 1
 xa21_p p2a1 n2 vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper 1
-xa22_n p2a2 p2a1 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper 2, drives a driver and a predriver
+xa22_n p2a2 p2a1 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper 2, drives a driver and a buffer
 xa22_p p2a2 p2a1 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ taper 2
-xa23_n p2a3 p2a2 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver
-xa23_p p2a3 p2a2 vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ predriver
+xa23_n p2a3 p2a2 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ buffers the slow stage off the driver taper
+xa23_p p2a3 p2a2 vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ buffers the slow stage off the driver taper
 xs21_n p2d1 p2a3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow, sets the early lead with its capacitor
 xs21_p p2d1 p2a3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow
-xc2d1 p2d1 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 8 fF, trims the early lead to 1.35 ns at tt
+xc2d1 p2d1 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 8 fF, trims the early lead to 1.24 ns at tt
 xs22_n p2d2 p2d1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow, sets the early lead with the predriver gates
 xs22_p p2d2 p2d1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow
 xa24_n p2a4 p2d2 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver
@@ -105,11 +104,9 @@ xa24_p p2a4 p2d2 vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=1 ad=1.74 as=1.
 xa25_n p2a5 p2a4 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver
 xa25_p p2a5 p2a4 vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ predriver
 
-* ph2 drivers
+* ph2 drivers, as ph1's
 xd2eb_n ph2eb p2a2 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 1 pF in 1 ns at ss
 xd2eb_p ph2eb p2a2 vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 1 pF in 1.5 ns at ss
-xd2e_n ph2e p2a3 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 1 pF in 1 ns at ss
-xd2e_p ph2e p2a3 vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 1 pF in 1.5 ns at ss, off across the rail in power-down
 xd2b_n ph2b p2a4 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 1 pF in 1 ns at ss
 xd2b_p ph2b p2a4 vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 1 pF in 1.5 ns at ss
 xd2_n ph2 p2a5 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 1 pF in 1 ns at ss

@@ -8,6 +8,7 @@ import sys
 import characterise as blocks
 
 sys.path.insert(0, str(blocks.ROOT / "tools"))
+import lock_count  # noqa: E402
 import mean_code  # noqa: E402
 
 
@@ -30,19 +31,23 @@ def main():
                                "convert", {"vin_fs": vin})
         blocks.run(deck, transistors, ("wake_us",))
         circuit = mean_code.triangular_mean(mean_code.read_bits(transistors / "bits.txt"))
+        decisions, inside = lock_count.read(transistors / "lock.txt")
 
         bits = blocks.model_run(folder, parameters, "dc", (f"+dc_fs={vin}", "+count=128"))
         model = mean_code.triangular_mean(mean_code.read_bits(bits))
     except KeyError as error:
         print(f"agreement bench: {error} is not set", file=sys.stderr)
         return 1
-    except (blocks.RunError, mean_code.BitstreamError, OSError, ValueError) as error:
+    except (blocks.RunError, mean_code.BitstreamError, lock_count.TraceError, OSError,
+            ValueError) as error:
         print(f"agreement bench: {error}", file=sys.stderr)
         return 1
 
     print(f"transistor_mean_fs = {circuit:.6f}")
     print(f"model_mean_fs = {model:.6f}")
     print(f"dc_diff_fs = {abs(model - circuit):.6f}")
+    print(f"trigger_decisions = {decisions}")
+    print(f"lock_transitions = {inside}")
     return 0
 
 
