@@ -101,17 +101,22 @@ cvalid valid 0 20f
 * tolerances since its last evaluation (the multiplexer's unselected channels
 * hold still): 14% less CPU at ss_cold, +0.25, the same power to 0.05% and
 * wake-up time to the printed digit, and a mean one step apart (doc/notes.md).
-.option xtrtol=7 klu bypass=1
+* A relative tolerance of 2e-3 takes about a quarter of the Newton iterations
+* off, with every row's figure compared against 1e-3 at each corner and no
+* trigger decision inside a lock window (doc/notes.md, Run times).
+.option xtrtol=7 klu bypass=1 reltol=2e-3
 
 * The run at tt and +0.25 of full scale, which the function_tt row reads, goes
-* on to the decimator's first word, 3R = 384 clocks after VALID and about
-* 172.5 us into the deck. The other runs end once their 128 bits are read.
+* on to the decimator's first word, 3R = 384 clocks after VALID at 172.53 us,
+* read 100 ns later. The other runs end 67 ns after their 128th bit is read.
+* Wake-up is always 50 clocks, so either end leaves room, and a run whose
+* last read falls past its end fails on that measure.
 .control
 let word_run = (vin_fs = 0.25) & (vdd = 1.8)
 if word_run
-  tran 5n 180u
+  tran 5n 173u
 else
-  tran 5n 73.2u
+  tran 5n 72.6u
 end
 
 * trigger and lock, for decisions taken inside a lock window

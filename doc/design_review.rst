@@ -253,8 +253,8 @@ plainly that the part is not built yet.
        word 384 clocks later, at about 172.5 us, so a 170 us deck prints no
        word and word_tt cannot run.
      - serious
-     - The convert run at tt and +0.25 of full scale goes on to 180 us,
-       and its measure of the first WORD_VALID fails the run when no word
+     - The convert run at tt and +0.25 of full scale goes on to 173 us,
+       past the first word at 172.53 us, and its measure of the first WORD_VALID fails the run when no word
        came.
      - convert at tt, +0.25, rows word_tt, word_tt_exact and
        word_tt_channel.

@@ -312,7 +312,7 @@ convert once flipped the quantizer on a long time step (tt_cold, in an earlier c
 
 - The flow's leakage report gives hackle_digital 17.6 uW on VDDD in power-down at the fast library at 100 C (about 9 uA), against 7.3 nW at typical. The specification's power-down row covers the analog supply only, so no row holds this figure. The switching of the sequencer's flip-flops and clock tree while CLK runs in power-down is not estimated.
 - The first word is checked on transistors at tt only, at +0.25 of full scale with SEL = 2 and R = 128. Words at R = 256, a scan and a channel change run only in the logic bench around the model.
-- convert goes on to the first word wherever it runs at +0.25 of full scale and 1.8 V, so the four 1.8 V corners of crossings/hackle_crossings.toml (`make crossings`, outside CI) also run to 180 us. That configuration reads no word figure.
+- convert goes on to the first word wherever it runs at +0.25 of full scale and 1.8 V, so the four 1.8 V corners of crossings/hackle_crossings.toml (`make crossings`, outside CI) also run to 173 us. That configuration reads no word figure.
 
 ### Input multiplexer
 
