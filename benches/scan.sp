@@ -86,7 +86,7 @@ cvalid valid 0 20f
 + v(xdut.xcore.xquant.trig) v(xdut.xcore.xquant.x2.lock)
 * as convert: the analog truncation-error tolerance for the bridges, KLU,
 * device bypass and the relative tolerance
-.option xtrtol=7 klu bypass=1 reltol=2e-3
+.option xtrtol=7 klu bypass=1 reltol=1.5e-3
 
 .control
 tran 5n 96u

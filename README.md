@@ -120,7 +120,7 @@ Other targets: `make merged` (the merged netlist of hackle_int1 that the benches
 | tb/ | hackle_digital's self-checking bench around the model and its reset test |
 | flow/ | hackle_digital through the stock OpenROAD flow on sky130_fd_sc_hd, with its area, power and leakage |
 | benches/ | ngspice decks, and the count script of the bounce bench |
-| tools/ | the mean-code, SNDR and sinc3-word scripts, the decimator's response from its RTL, and the datasheet plots |
+| tools/ | the mean-code, SNDR and sinc3-word scripts, the count of trigger decisions inside a lock window, the decimator's response from its RTL, and the datasheet plots |
 | crossings/ | configurations and scripts of the crossing, mismatch and bounce-margin records, run outside CI |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |

@@ -52,6 +52,8 @@ Each entry is a failure met while designing, with its cause and its fix, followe
 
 The chain, driver and feedback sections of ip/hackle_clkgen.spice were first typed out by a short throwaway script and then edited by hand. The script is not kept, since the file no longer matches its output.
 
+**Drivers for phases that nothing used.** The clock generator drove eight phases, but hackle_int1 and hackle_int2 switch on ph1eb and ph2eb alone, and their ph1e and ph2e pins reach no device. The two 6/32 um driver pairs still switched 40 fF of estimated wire each at every clock edge, which cost a conversion about 6% of its Newton iterations and 22 of its 2569 equations (Run times). The drivers are gone, the integrators' ph1e and ph2e pins sit on VSSA in hackle_core, and the clkgen bench takes the early lead from ph1eb and ph2eb. With p1a3 and p2a3 now driving the slow stage alone, every phase comes about 0.1 ns sooner after its request, so the non-overlap gaps shrink by 0.12 ns at ff_hot (3.02 and 2.95 ns against 3.14 and 3.08 ns) and by 0.08 to 0.09 ns at the crossing with the shortest gaps (ff, -40 C, 1.98 V, high R and C: 2.76 and 2.70 ns, `signoff sim crossings/hackle_crossings.toml clkgen`), against the 2.5 ns of the rows. The early lead is 1.24 ns at tt, 1.57 ns at ss_cold and 1.03 ns at ff_hot, and the clkgen bench's supply current at tt falls from 42.7 to 32.4 uA.
+
 ## Integrators
 
 **Cascode bias left the current sources in triode.** The first wide-swing bias used a 4/1 PMOS diode for vbpc and a 1/1 NMOS diode for vbnc. At ss_cold the top PMOS sources kept only 0.06 V across them (Vdsat 0.10 V) and the sinks 0.09 V, because the cascodes run near weak inversion and their gate-source voltage hardly moves with current. Widening or shortening the diodes barely helped. A long, narrow diode does: 1/4 for vbpc and 0.5/3 for vbnc in int1 leave 0.26 V on the top sources and 0.21 V on the sinks at ss_cold, and 0.38 V and 0.24 V at ff_hot. int2 uses the same diodes scaled to its current.
@@ -286,7 +288,7 @@ Without the first two, by the same ratios, the spec step would have taken about 
 
 clk_en must not change in the last 2 ns before clk rises. A release 1.5 ns before the edge gave a 1.2 ns ph1 pulse at tt. Releases 4 ns or more before the edge, and any release while clk is high, gave whole phases. The sequencer should therefore change clk_en just after a rising edge of clk.
 
-The clock generator draws 42.7 uA at tt against the 25 uA of the plan. The eight 1 pF loads alone take 36.9 uA (8 x 1 pF x 1.8 V x 2.56 MHz), so the plan's figure can only hold with lighter loads. The early lead is 1.04 ns at ff_hot and 1.94 ns at ss_cold, within 5% of both ends of its 1 to 2 ns range.
+The clock generator draws 32.4 uA at tt in the clkgen bench against the 25 uA of the plan. Its six 1 pF loads alone take 27.6 uA (6 x 1 pF x 1.8 V x 2.56 MHz), so the plan's figure can only hold with lighter loads, such as the switch gates and 40 fF of estimated wire that each phase drives in the macro. The early lead is 1.03 ns at ff_hot and 1.57 ns at ss_cold, within 3% of the low end of its 1 to 2 ns range.
 
 ### Integrators
 
@@ -296,7 +298,7 @@ At ff_hot with full-scale inputs, a scratch transient of the bootstrapped switch
 
 The crossings and the mismatch spread are in doc/crossings.md (make crossings and make mismatch, with int1 extracted). With the redesigned OTA1, int1's largest step settles at every crossing (0.013 mV over the last 55 ns at ff, -40 C, 1.98 V with high resistors, where it was 223 mV short), and the output common mode in reset of both integrators stays within 20 mV at all 30 mismatch seeds. The first step after reset is still slow at ss, -40 C, 1.98 V (184 mV of 200 mV), which the discarded clocks cover.
 
-convert once flipped the quantizer on a long time step (tt_cold, in an earlier crossing run on the schematic, error 0.0072): the trapezoidal solution stepped 3.8 ns across the end of a lock window while the trigger output rang, and the trigger and the DFF master flipped in the middle of ph2. `.option method=gear` or a 0.5 ns step limit removed it in scratch runs, at 7.5 min a conversion against 4.8 min. The deck was not changed, and no later run has shown it.
+convert once flipped the quantizer on a long time step (tt_cold, in an earlier crossing run on the schematic, error 0.0072): the trapezoidal solution stepped 3.8 ns across the end of a lock window while the trigger output rang, and the trigger and the DFF master flipped in the middle of ph2. `.option method=gear` or a 0.5 ns step limit removed it in scratch runs, at 7.5 min a conversion against 4.8 min. The deck was not changed for it. Every conversion now counts the trigger's decisions inside a lock window (tools/lock_count.py): at reltol 1e-3 one conversion in five has one, in ph2 while v2 swings back, and a rerun of one of them with 0.25 ns steps held the trigger (Run times). The count does not say whether such a flip reaches the retiming flip-flop, and no row holds it.
 
 ### Quantizer
 
