@@ -101,12 +101,11 @@ cvalid valid 0 20f
 * tolerances since its last evaluation (the multiplexer's unselected channels
 * hold still): 14% less CPU at ss_cold, +0.25, the same power to 0.05% and
 * wake-up time to the printed digit, and a mean one step apart (doc/notes.md).
-* A relative tolerance of 1.5e-3 takes about a seventh of the Newton
-* iterations off, with every row's figure compared against 1e-3 at each corner
-* and the trigger's decisions inside a lock window counted at both
-* (tools/lock_count.py). 2e-3 moved every ff_hot mean by -0.002 to -0.004 of
-* full scale against a 1e-4 reference, and was not kept (doc/notes.md, Run times).
-.option xtrtol=7 klu bypass=1 reltol=1.5e-3
+* The relative tolerance stays at ngspice's 1e-3: 1.5e-3 and 2e-3 took 14 to
+* 26% of the Newton iterations off, but took more trigger decisions inside a
+* lock window (tools/lock_count.py) and moved ff_hot means by up to 0.007 of
+* full scale against a 1e-4 reference (doc/notes.md, Run times).
+.option xtrtol=7 klu bypass=1
 
 * The run at tt and +0.25 of full scale, which the function_tt row reads, goes
 * on to the decimator's first word, 3R = 384 clocks after VALID at 172.53 us,

@@ -85,8 +85,8 @@ cvalid valid 0 20f
 .save v(data) v(valid) v(xdut.mux_sel1) v(xdut.int_rst) v(pd)
 + v(xdut.xcore.xquant.trig) v(xdut.xcore.xquant.x2.lock)
 * as convert: the analog truncation-error tolerance for the bridges, KLU,
-* device bypass and the relative tolerance
-.option xtrtol=7 klu bypass=1 reltol=1.5e-3
+* device bypass, and ngspice's own relative tolerance
+.option xtrtol=7 klu bypass=1
 
 .control
 tran 5n 96u
