@@ -315,8 +315,12 @@ plainly that the part is not built yet.
        sample, corner, input and fault kept and convert's channel
        following its input. Three attempts at savings are recorded there,
        two kept (device bypass in the conversions, an earlier channel
-       change in scan). CI stays over 30 minutes and 175 CPU-minutes, and
-       signoff/pending says so (ci_time).
+       change in scan). A second round removed the clock generator's two
+       drivers that reached no device and trimmed the ends of the runs,
+       and tried relative tolerances of 2e-3 and 1.5e-3, which were not
+       kept because they took more trigger decisions inside a lock window:
+       29 min 33 s and 194.7 CPU-minutes (59fabe7). CI stays over 175
+       CPU-minutes, and signoff/pending says so (ci_time).
 
 Cases from verification
 -----------------------

@@ -19,14 +19,14 @@ hackle is a hard macro on SKY130 that digitises the slow diagnostic signals of a
 
 ## Results
 
-Every figure below comes from one whole sign-off run: .ci/run on a clean clone of 8014d68 in a folder whose path holds capital letters, with an empty HOME, made on 2026-12-26 (`make test`, which runs signoff/hackle.toml and signoff/hackle_int1.toml at once), whose verdict was SIGNOFF PASS for both. The commits after it change documents, plots, comments in ip/hackle_mux.spice, benches/convert.sp and benches/scan.sp, the hand-written findings in crossings/table.py and a row of signoff/pending under the project's own key, none of which changes what a check simulates or judges. The first integrator, hackle_int1, is drawn. Every bench of signoff/hackle.toml that holds it simulates Magic's extraction of its layout with each device's fingers merged back into one instance (`m` and `mult`) by layout/merge_fingers.py, a netlist that `make merged` builds and that is never committed; signoff checks that it matches the schematic and holds at least half of Magic's capacitance. signoff/hackle_int1.toml simulates Magic's own netlist, one device a finger. Every other block, the input multiplexer among them, is still its schematic with estimated wire loads, and every conversion passes through the multiplexer: convert's channel follows its input (-0.5 on channel 0, 0 on channel 3, +0.5 on channel 1, +0.25 on channel 2), with the other channels at the opposite level. Each figure is the worst over the corners that the row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), with four fixed-seed mismatch samples for dc_transfer. doc/datasheet.md gives the corner of each figure and what the model carries.
+Every figure below comes from one whole sign-off run: .ci/run on a clean clone of 59fabe7 under /tmp/ci/Run_D, a folder whose path holds capital letters, with an empty HOME, made on 2026-12-26 (`make test`, which runs signoff/hackle.toml and signoff/hackle_int1.toml at once), whose verdict was SIGNOFF PASS for both. The commits after it change documents, plots and a row of signoff/pending under the project's own key, none of which changes what a check simulates or judges. The first integrator, hackle_int1, is drawn. Every bench of signoff/hackle.toml that holds it simulates Magic's extraction of its layout with each device's fingers merged back into one instance (`m` and `mult`) by layout/merge_fingers.py, a netlist that `make merged` builds and that is never committed; signoff checks that it matches the schematic and holds at least half of Magic's capacitance. signoff/hackle_int1.toml simulates Magic's own netlist, one device a finger. Every other block, the input multiplexer among them, is still its schematic with estimated wire loads, and every conversion passes through the multiplexer: convert's channel follows its input (-0.5 on channel 0, 0 on channel 3, +0.5 on channel 1, +0.25 on channel 2), with the other channels at the opposite level. Each figure is the worst over the corners that the row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), with four fixed-seed mismatch samples for dc_transfer. doc/datasheet.md gives the corner of each figure and what the model carries.
 
 | row | limit | worst figure | source | bench |
 |---|---|---|---|---|
-| function_tt, function: error at +0.25 of full scale, channel 2 | at most 0.02 of full scale | 0.0019 (tt), 0.0038 (ff_hot) | extracted int1 | convert |
-| dc_transfer: error at -0.5, 0 and +0.5 (channels 0, 3 and 1), with mismatch | at most 0.02 of full scale | 0.0058 (ff_hot, +0.5, sample 2) | extracted int1 | convert |
+| function_tt, function: error at +0.25 of full scale, channel 2 | at most 0.02 of full scale | 0.0019 (tt), 0.0019 (tt and ss_cold) | extracted int1 | convert |
+| dc_transfer: error at -0.5, 0 and +0.5 (channels 0, 3 and 1), with mismatch | at most 0.02 of full scale | 0.0038 (ss_cold and ff_hot, +0.5, sample 2) | extracted int1 | convert |
 | wakeup: power-down release to VALID | at most 20 us | 19.53 us | extracted int1 | convert |
-| active_power: analog supply while converting, tt | at most 0.55 mW | 0.329 mW | extracted int1 | convert |
+| active_power: analog supply while converting, tt | at most 0.55 mW | 0.327 mW | extracted int1 | convert |
 | powerdown_current: analog supply in power-down, ff_hot | at most 1 uA | 0.019 uA | extracted int1 | powerdown |
 | int1_pm_dm, int1_pm_cm: first integrator, ph2 | at least 55 deg | 76.5, 77.9 deg | extracted int1 | int1_loop |
 | int1_pm_dm on the drawn cell alone (hackle_int1.toml) | at least 55 deg | 76.5 deg | extracted int1 | int1_loop |
@@ -36,19 +36,19 @@ Every figure below comes from one whole sign-off run: .ci/run on a clean clone o
 | bounce: extra transitions after a 150 mV rail bounce inside the lock window | 0 | 0 | schematic | bounce |
 | single_threshold: missed reverse steps after the window | 0 | 0 | schematic | bounce |
 | lock_window | 25 to 150 ns | 36.0 (ff_hot) to 120.2 ns (ss_cold) | schematic | bounce |
-| phase_gap, phase_gap_21: non-overlap of ph1 and ph2 | at least 2.5 ns | 3.14, 3.08 ns | schematic | clkgen |
+| phase_gap, phase_gap_21: non-overlap of ph1 and ph2 | at least 2.5 ns | 3.02, 2.95 ns | schematic | clkgen |
 | sndr: -6 dBFS 1 kHz sine | at least 72 dB | 82.1 dB (ff_hot) | model, noise estimated from .noise | model |
 | sndr_stretch, stretch, and the project's model_sndr | at least 80 dB | 82.1 dB, met at every corner | model | model |
 | sine_tone: largest in-band tone of that sine | at most -92 dBFS | -97.7 dBFS (tt) | model | model |
 | ripple_stretch, stretch: in-band tone for 20 mVpp 5 kHz on VDDA | at most -66 dBFS | -98.7 dBFS (ff_hot) | model | model |
-| model_agreement: DC transfer, model against transistors | at most 0.01 of full scale | 0.0034 (ff_hot, +0.5) | model, extracted int1 | agreement |
-| int1 budgets: margins, slew, noise, common mode at release, power, power-down current | 65 deg, 10.4 V/us at ss_cold, 10 uV, 5 mV at ss_cold, 0.35 mW, 0.1 uA | 76.5 deg, 12.5 V/us, 8.7 uV, -3.5 mV, 0.329 mW, 0.019 uA | extracted int1, model | int1_loop, model, int_step, convert, powerdown |
+| model_agreement: DC transfer, model against transistors | at most 0.01 of full scale | 0.0038 (ss_cold, -0.5) | model, extracted int1 | agreement |
+| int1 budgets: margins, slew, noise, common mode at release, power, power-down current | 65 deg, 10.4 V/us at ss_cold, 10 uV, 5 mV at ss_cold, 0.35 mW, 0.1 uA | 76.5 deg, 12.5 V/us, 8.7 uV, -3.5 mV, 0.327 mW, 0.019 uA | extracted int1, model | int1_loop, model, int_step, convert, powerdown |
 | word_sndr, word_sndr_256: words of that sine through the RTL decimator, R = 128 and 256 | at least 72 dB | 85.9, 90.0 dB | model and RTL | model |
 | word_gain: word SNDR at R = 128 less the bitstream's | at least 0 dB | 2.8 dB (ss_cold) | model and RTL | model |
-| word_tt, word_tt_exact, word_tt_channel: first word after PD release, +0.25, tt | within 0.02; exactly the sinc3 of its bits; channel 2 | -0.0022 (word 8119); 0; 2 | extracted int1, RTL co-simulated | convert |
+| word_tt, word_tt_exact, word_tt_channel: first word after PD release, +0.25, tt | within 0.02; exactly the sinc3 of its bits; channel 2 | -0.0020 (word 8127); 0; 2 | extracted int1, RTL co-simulated | convert |
 | crosstalk: a 0.5 full-scale step on an unselected channel, change of the selected channel's sampled value | at most 0.001 of full scale | 1.8e-8 (ff_hot) | extracted int1, schematic multiplexer | crosstalk |
 | mux_ron: multiplexer switch and int1's switch in series, fully on, 0.5 to 1.3 V | at most 1 kohm | 0.442 kohm (ss_cold, 1.3 V); 0.896 kohm over the 13 crossings (doc/crossings.md) | extracted int1, schematic multiplexer | crosstalk |
-| channel_change, channel_change_us: -0.5 on channel 0, SEL to channel 1 at +0.5 mid-conversion | at most 0.02 of full scale; at most 20.32 us | 0.0043 (ff_hot); 19.73 us | extracted int1, RTL co-simulated | scan |
+| channel_change, channel_change_us: -0.5 on channel 0, SEL to channel 1 at +0.5 mid-conversion | at most 0.02 of full scale; at most 20.32 us | 0.0024 (tt and ss_cold); 19.73 us | extracted int1, RTL co-simulated | scan |
 | logic_bench, logic_reset: hackle_digital's bench around the model, reset test | 0 | 0 of 216890 checks, 0 of 140 outputs | logic simulation in Icarus | logic |
 | flow_violations, flow_setup_slack, flow_hold_slack: routed hackle_digital | 0, at least 0 ns | 0, 155.86 ns, 0.220 ns | OpenROAD flow, slow and fast with 5% derate | flow |
 | digital_area, digital_power: hackle_digital's die and VDDD power at typical | at most 0.04 mm2, 50 uW | 0.0324 mm2, 18.6 uW | OpenROAD flow | flow |
@@ -57,7 +57,7 @@ signoff's table labels the rows of the models configuration "met on the schemati
 
 ### The first integrator redesigned for margin
 
-OTA1 now runs each fold branch at 25 uA, about 2.5 times its former current, with long sinks and tops for 1/f noise, a 250/2 input pair, and half of its tail on the CMFB control node, so that the CMFB adds no differential noise. The second integrator's bias mirrors are twice as long. Before is commit 6e2c5b5, run in a copy of that tree with `signoff sim` of the model (with its sine's tone printed as now), int1_loop and int_step benches at each corner, on its merged extraction, and the power and power-down figures of the clean-clone run of 3b645d8, whose circuits are the same. After is the clean-clone run above. doc/notes.md (Integrators) gives the design and the .noise contributions of each device.
+OTA1 now runs each fold branch at 25 uA, about 2.5 times its former current, with long sinks and tops for 1/f noise, a 250/2 input pair, and half of its tail on the CMFB control node, so that the CMFB adds no differential noise. The second integrator's bias mirrors are twice as long. Before is commit 6e2c5b5, run in a copy of that tree with `signoff sim` of the model (with its sine's tone printed as now), int1_loop and int_step benches at each corner, on its merged extraction, and the power and power-down figures of the clean-clone run of 3b645d8, whose circuits are the same. After is the clean-clone run of 8014d68, before the clock generator lost two drivers that reached no device; in the run above every figure of this table is the same except active power, 0.327 mW. doc/notes.md (Integrators) gives the design and the .noise contributions of each device.
 
 | figure | corner | before | after |
 |---|---|---|---|
@@ -81,22 +81,22 @@ Only hackle_int1 is drawn. The second integrator, the quantizer, the bias, the c
 
 ### CI time
 
-.ci/run on a clean clone under /tmp/ci/Clean_Clone with an empty HOME, on this machine's 8 CPUs with nothing else running, before (04b9e14) and after (8014d68) the input multiplexer. Both ended in SIGNOFF PASS for both configurations with every planted fault caught. Run-minutes are each run's wall time from its deck to its last file, eight runs at a time. The multiplexer adds 112 devices to every conversion, and its scan and crosstalk benches and its fault came with it. CI is now over its 30 minutes and 175 CPU-minutes: doc/notes.md (Run times) records the three attempts at savings, what each gained, and the best figures, which are these.
+.ci/run on a clean clone with an empty HOME under /tmp/ci, a folder whose path holds capital letters, on this machine's 8 CPUs with nothing else running, before (c0db936, Base_Run) and after (59fabe7, Run_D) the last round of savings. Both ended in SIGNOFF PASS for both configurations with every planted fault caught. Run-minutes are each run's wall time from its deck to its last file, eight runs at a time. The machine was restarted between the two runs and then ran the benches that did not change about a fifth faster (bounce, model, flow, int_step, crosstalk), so most of the fall is the machine's. What was kept, a clock generator without two drivers that reached no device and shorter ends to the conversions, takes 5 to 8% of the Newton iterations off each conversion. Relative tolerances of 2e-3 and 1.5e-3 would have taken a sixth to a quarter off the conversions, and 1.5e-3 brought a clean-clone run to 27 min 7 s and 173.9 CPU-minutes (573a5ac, Run_C), but neither was kept: both took more trigger decisions inside a lock window, which every conversion now counts, and moved ff_hot means against a tighter reference. CI now meets its 30 minutes and stays over its 175 CPU-minutes: doc/notes.md (Run times) records the profile, the attempts and these figures, and signoff/pending says so (ci_time).
 
 | | before | after |
 |---|---|---|
-| .ci/run, wall | 27 min 56 s | 32 min 40 s |
-| .ci/run, user CPU time | 168.6 CPU-minutes | 219.6 CPU-minutes |
-| make test / spec step of hackle.toml / its faults | 1675 / 1394 / 263 s | 1959 / 1674 / 263 s |
-| convert: 39 runs, run-minutes, longest run | 112.0, 426 s (tt, +0.25, to the first word) | 139.9, 530 s (the same run) |
-| agreement: 9 runs | 28.5, 216 s | 34.3, 240 s |
-| scan: 3 runs | | 12.9, 260 s |
-| crosstalk: 3 runs | | 1.8, 37 s |
-| model: 3 runs | 5.8, 117 s | 6.0, 123 s |
-| int_step: 1 run | 2.1, 128 s | 2.3, 138 s |
-| bounce: 3 runs | 8.2, 241 s | 8.6, 243 s |
-| flow, clkgen, powerdown, loops, bias_startup, logic: 15 runs | 5.9, 268 s (flow) | 6.4, 279 s (flow) |
-| every run of the spec step | 162.4 | 211.9 |
+| .ci/run, wall | 41 min 21 s | 29 min 33 s |
+| .ci/run, user and system CPU time | 274.3 CPU-minutes | 194.7 CPU-minutes |
+| make test / spec step of hackle.toml / its faults | 2480 / 2153 / 301 s | 1772 / 1480 / 272 s |
+| convert: 39 runs, run-minutes, longest run | 176.6, 696 s (tt, +0.25, to the first word) | 118.5, 440 s (the same run) |
+| agreement: 9 runs | 44.7, 328 s | 30.9, 226 s |
+| scan: 3 runs | 17.8, 381 s | 11.5, 237 s |
+| bounce: 3 runs | 10.3, 293 s | 8.2, 238 s |
+| model: 3 runs | 7.9, 163 s | 5.8, 118 s |
+| int_step: 1 run | 2.4, 147 s | 2.2, 133 s |
+| crosstalk: 3 runs | 2.1 | 1.7, 35 s |
+| flow, clkgen, powerdown, loops, bias_startup, logic: 15 runs | 7.2, 334 s (flow) | 6.3, 296 s (flow) |
+| every run of the spec step | 269.0 | 185.1 |
 
 ## Use
 
@@ -107,7 +107,7 @@ make test     # pytest, then signoff run on every configuration in signoff/, the
 
 Other targets: `make merged` (the merged netlist of hackle_int1 that the benches simulate), `make model` (the model bench at tt), `make logic` and `make flow` (hackle_digital's bench and flow), `make plots` (the datasheet plots, from the run folders of the last `make signoff`; it needs matplotlib from PyPI), and the records outside CI, `make crossings`, `make mismatch`, `make lock-case`, `make step-check` (int1's ph2 steps on transistors against the model's trajectory) and `make bounce-margin` (which needs ImageMagick's convert for its plot).
 
-`make test` needs the project's sign-off command, `signoff`, which is installed on the design machine with ngspice 45, Icarus Verilog 13 and the sky130A PDK under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. A check that fails under a row of signoff/pending gives SIGNOFF OPEN, never PASS. Its one row today, ci_time, is the project's own: CI is over the 30 minutes and 175 CPU-minutes it aims at (Results, CI time). pytest, NumPy and KLayout's Python module come from PyPI, and .ci/run installs them. Magic, Netgen and KLayout come with the design machine.
+`make test` needs the project's sign-off command, `signoff`, which is installed on the design machine with ngspice 45, Icarus Verilog 13 and the sky130A PDK under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. A check that fails under a row of signoff/pending gives SIGNOFF OPEN, never PASS. Its one row today, ci_time, is the project's own: CI is over the 175 CPU-minutes it aims at (Results, CI time). pytest, NumPy and KLayout's Python module come from PyPI, and .ci/run installs them. Magic, Netgen and KLayout come with the design machine.
 
 ## Layout of the repository
 

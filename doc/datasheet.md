@@ -114,15 +114,15 @@ The digital part draws VDDD leakage in power-down, plus the switching of the seq
 
 ## Performance
 
-Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signoff run signoff/hackle_int1.toml` beside it), made on 2026-12-26 by .ci/run on a clean clone of 8014d68 with an empty HOME. Its verdict was SIGNOFF PASS for both configurations. Later commits changed documents, plots, comments in ip/hackle_mux.spice, benches/convert.sp and benches/scan.sp, the hand-written findings in crossings/table.py and a row of signoff/pending under the project's own key, none of which changes what a check simulates or judges. A row's worst figure is over the corners it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The source column says what was simulated: "extracted" where the bench holds hackle_int1 as Magic's extraction of its layout, with each device's fingers merged back into one instance by layout/merge_fingers.py, and the other blocks, the input multiplexer among them, as schematics with estimated wire loads, "schematic" where no drawn block is in the bench, and "model" where the figure comes from the real-number model with parameters from transistor runs at the same corner. signoff's own table says "met on the schematic" for every row of this configuration, including those whose benches hold the extracted int1.
+Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signoff run signoff/hackle_int1.toml` beside it), made on 2026-12-26 by .ci/run on a clean clone of 59fabe7 (under /tmp/ci/Run_D) with an empty HOME. Its verdict was SIGNOFF PASS for both configurations. Later commits changed documents, plots and a row of signoff/pending under the project's own key, none of which changes what a check simulates or judges. A row's worst figure is over the corners it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The source column says what was simulated: "extracted" where the bench holds hackle_int1 as Magic's extraction of its layout, with each device's fingers merged back into one instance by layout/merge_fingers.py, and the other blocks, the input multiplexer among them, as schematics with estimated wire loads, "schematic" where no drawn block is in the bench, and "model" where the figure comes from the real-number model with parameters from transistor runs at the same corner. signoff's own table says "met on the schematic" for every row of this configuration, including those whose benches hold the extracted int1.
 
 | row | limit | worst figure | at | source | bench |
 |---|---|---|---|---|---|
 | function_tt: error at +0.25 of full scale on channel 2, tt | at most 0.02 of full scale | 0.0019 | tt | extracted | convert |
-| function: error at +0.25 of full scale on channel 2 | at most 0.02 of full scale | 0.0038 | ff_hot | extracted | convert |
-| dc_transfer: error at -0.5, 0, +0.5 on channels 0, 3 and 1, four mismatch samples | at most 0.02 of full scale | 0.0058 | ff_hot, +0.5, sample 2 | extracted | convert |
+| function: error at +0.25 of full scale on channel 2 | at most 0.02 of full scale | 0.0019 | tt, ss_cold | extracted | convert |
+| dc_transfer: error at -0.5, 0, +0.5 on channels 0, 3 and 1, four mismatch samples | at most 0.02 of full scale | 0.0038 | ss_cold and ff_hot, +0.5, sample 2 | extracted | convert |
 | wakeup: PD release to VALID | at most 20 us | 19.53 us | tt | extracted | convert |
-| active_power | at most 0.55 mW | 0.329 mW | tt | extracted | convert |
+| active_power | at most 0.55 mW | 0.327 mW | tt | extracted | convert |
 | powerdown_current | at most 1 uA | 0.019 uA | ff_hot | extracted | powerdown |
 | int1_pm_dm, int1_pm_cm: first integrator, ph2 | at least 55 deg | 76.5, 77.9 deg | ff_hot, ss_cold | extracted | int1_loop |
 | int2_pm_dm, int2_pm_cm: second integrator, ph2 | at least 45 deg | 88.2, 86.4 deg | ff_hot, ss_cold | schematic | int2_loop |
@@ -133,25 +133,25 @@ Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signo
 | bounce: extra transitions, 150 mV rail bounce in the lock window, 10 mV overdrive | 0 | 0 | every corner | schematic | bounce |
 | single_threshold: missed reverse steps after the window | 0 | 0 | every corner | schematic | bounce |
 | lock_window | 25 to 150 ns | 36.0 to 120.2 ns | ff_hot, ss_cold | schematic | bounce |
-| phase_gap, phase_gap_21 | at least 2.5 ns | 3.14, 3.08 ns | ff_hot | schematic | clkgen |
+| phase_gap, phase_gap_21 | at least 2.5 ns | 3.02, 2.95 ns | ff_hot | schematic | clkgen |
 | sndr: -6 dBFS 1 kHz sine, 10 kHz band | at least 72 dB | 82.1 dB | ff_hot | model, noise estimated from .noise | model |
 | sndr_stretch (stretch), and the project's model_sndr | at least 80 dB | 82.1 dB, met at every corner | ff_hot | model, noise estimated from .noise | model |
 | sine_tone: largest in-band tone of that sine | at most -92 dBFS | -97.7 dBFS | tt | model | model |
 | ripple_stretch (stretch): largest in-band tone, 20 mVpp 5 kHz on VDDA | at most -66 dBFS | -98.7 dBFS | ff_hot | model | model |
-| model_agreement: DC transfer, model against transistors | at most 0.01 of full scale | 0.0034 | ff_hot, +0.5 | model and extracted | agreement |
+| model_agreement: DC transfer, model against transistors | at most 0.01 of full scale | 0.0038 | ss_cold, -0.5 | model and extracted | agreement |
 | int1_pm_dm_budget, int1_pm_cm_budget | at least 65 deg | 76.5, 77.9 deg | ff_hot, ss_cold | extracted | int1_loop |
 | int1_slew: OTA1 return slew, largest step | at least 10.4 V/us | 12.5 V/us | ss_cold | extracted | model (model_step) |
 | int1_noise: OTA1 in-band noise, referred to its input | at most 10 uV | 8.7 uV | ff_hot | extracted, estimate from .noise | model (model_noise) |
 | int1_cm_release: int1 output common mode at reset release | within 5 mV of VCM | -3.5 mV | ss_cold | extracted | int_step |
-| power_budget, powerdown_budget | at most 0.35 mW, 0.1 uA | 0.329 mW, 0.019 uA | tt, ff_hot | extracted | convert, powerdown |
+| power_budget, powerdown_budget | at most 0.35 mW, 0.1 uA | 0.327 mW, 0.019 uA | tt, ff_hot | extracted | convert, powerdown |
 | word_sndr, word_sndr_256: words of that sine through the RTL decimator, R = 128 and 256 | at least 72 dB | 85.9, 90.0 dB | ff_hot, tt | model and RTL | model |
 | word_gain: word SNDR at R = 128 less the bitstream's | at least 0 dB | 2.8 dB | ss_cold | model and RTL | model |
-| word_tt: first word after PD release, +0.25 of full scale | within 0.02 of full scale | -0.0022 (word 8119) | tt | extracted, RTL co-simulated | convert |
+| word_tt: first word after PD release, +0.25 of full scale | within 0.02 of full scale | -0.0020 (word 8127) | tt | extracted, RTL co-simulated | convert |
 | word_tt_exact: that word less the sinc3 of the run's own bits | exactly 0 | 0 | tt | extracted, tools/sinc3.py | convert |
 | word_tt_channel: its CH, SEL held at 2 through PD | 2 | 2 | tt | extracted, RTL co-simulated | convert |
 | crosstalk: a 0.5 full-scale step on an unselected channel, change of the selected channel's sampled value on Cs1 | at most 0.001 of full scale | 1.8e-8 | ff_hot | extracted, multiplexer schematic | crosstalk |
 | mux_ron: multiplexer switch and int1's switch in series, both fully on, largest of 0.5, 0.9 and 1.3 V | at most 1 kohm | 0.442 kohm | ss_cold, 1.3 V | extracted, multiplexer schematic | crosstalk |
-| channel_change: -0.5 on channel 0, SEL to channel 1 at +0.5 mid-conversion, 128 bits after the new VALID | at most 0.02 of full scale | 0.0043 | ff_hot | extracted, RTL co-simulated | scan |
+| channel_change: -0.5 on channel 0, SEL to channel 1 at +0.5 mid-conversion, 128 bits after the new VALID | at most 0.02 of full scale | 0.0024 | tt, ss_cold | extracted, RTL co-simulated | scan |
 | channel_change_us: SEL edge to the new VALID | at most 20.32 us | 19.73 us | every corner | extracted, RTL co-simulated | scan |
 | logic_bench: hackle_digital's bench around the model | 0 failures | 0 of 216890 checks | | logic simulation | logic |
 | logic_reset: outputs unknown after PD | 0 | 0 of 140 | | logic simulation | logic |
@@ -174,7 +174,7 @@ From the crosstalk and scan runs of the sign-off run above (int1 extracted, the 
 | offset of channels 0, 1, 2 against channel 3, all at 0 | -1.3e-7, -1.3e-7, -1.2e-7 | -1.2e-7, -1.3e-7, -1.1e-7 | -1.5e-7, -1.3e-7, -1.2e-7 of full scale | |
 | channel 3's own sampled value (both sides at VCM) | 8.5e-7 | 7.0e-7 | 1.0e-6 of full scale | |
 | channel change: SEL edge to the new VALID | 19.73 us | 19.73 us | 19.73 us | |
-| channel change: error of the 128 bits after it, +0.5 on channel 1 after -0.5 on channel 0 | 0.0024 | 0.0014 | 0.0043 of full scale | |
+| channel change: error of the 128 bits after it, +0.5 on channel 1 after -0.5 on channel 0 | 0.0024 | 0.0024 | 0.0010 of full scale | |
 
 The sampled value is the differential charge on Cs1 over Cs1 where int1's top plate opens, in full scale, so the crosstalk and the offsets are those of the sampling alone, before int1's own offset, which channel 3's words measure. The offsets were also run with mismatch at tt (eight fixed-seed samples in `signoff sim signoff/hackle.toml crosstalk --corner tt --samples 8`, of 8014d68, outside the sign-off run): they stayed between -1.6e-7 and -1.0e-7 of full scale, sigma 2e-8 or less, with the crosstalk at most 1.6e-9 and the on-resistance at 1.3 V from 0.279 to 0.288 kohm, because the switches' charge injection at the end of ph1 does not reach Cs1. In the scan run, sel moves 1.37 us (3.5 clocks) after the SEL edge, with int_rst high, and VALID falls 0.98 us after the edge. The new VALID comes 50.5 clocks after the SEL edge at every corner, inside the 52 clocks of the row.
 
@@ -188,7 +188,7 @@ The figures below come from the model bench of the sign-off run above, at each c
 | ss_cold | 83.7 dB | 86.5 dB | 90.7 dB | +2.8 dB |
 | ff_hot | 82.1 dB | 85.9 dB | 90.2 dB | +3.8 dB |
 
-In the convert run at tt and +0.25 of full scale of the same sign-off run (extracted int1, the other blocks as schematics, hackle_digital co-simulated), the first word after PD release came 169.53 us after the release, as 8119 (0.2478 of full scale), on channel 2 with OVR low, and equal to tools/sinc3.py's word of the 384 bits that the same run put on DATA.
+In the convert run at tt and +0.25 of full scale of the same sign-off run (extracted int1, the other blocks as schematics, hackle_digital co-simulated), the first word after PD release came 169.53 us after the release, as 8127 (0.2480 of full scale), on channel 2 with OVR low, and equal to tools/sinc3.py's word of the 384 bits that the same run put on DATA.
 
 The flow builds hackle_digital (the sequencer and the decimator, 209 flip-flops and one sky130_fd_sc_hd__dlclkp_1) on sky130_fd_sc_hd. Its figures come from the flow's own reports in the flow run of the same sign-off run.
 
@@ -206,7 +206,7 @@ Only hackle_int1 is drawn. The crossings that the specification's ranges allow a
 
 ### The first integrator before and after its redesign
 
-The first integrator was redesigned for margin at the cold corner and for noise (doc/notes.md, Integrators). Before is commit 6e2c5b5 on its merged extraction, from `signoff sim` runs of the model, int1_loop and int_step benches at each corner in a copy of that tree, with the power and power-down figures of the clean-clone run of 3b645d8, whose circuits are the same. After is the sign-off run above. The noise is an estimate from .noise.
+The first integrator was redesigned for margin at the cold corner and for noise (doc/notes.md, Integrators). Before is commit 6e2c5b5 on its merged extraction, from `signoff sim` runs of the model, int1_loop and int_step benches at each corner in a copy of that tree, with the power and power-down figures of the clean-clone run of 3b645d8, whose circuits are the same. After is the clean-clone run of 8014d68, before the clock generator lost two drivers that reached no device; in the sign-off run above every figure of this table is the same except active power, 0.327 mW. The noise is an estimate from .noise.
 
 | figure | corner | before | after |
 |---|---|---|---|

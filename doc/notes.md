@@ -282,13 +282,102 @@ Three attempts at savings, none of which drops a row, sample, corner, input or f
 
 Without the first two, by the same ratios, the spec step would have taken about 30 more run-minutes. What is left is the multiplexer's share of every conversion: 112 devices, each with about five internal nodes, in the 39 convert runs, the nine agreement runs and the three scan runs. The plan's other choice, one bootstrap capacitor a side steered to the selected switch, would add about half as many devices, but the multiplexer keeps a charged bootstrap on every unselected switch, eight held in power-down, and that alternative was not tried. So CI stays over its 30 minutes and 175 CPU-minutes, with the best figures above, and signoff/pending says so (ci_time).
 
+**CI at 41 minutes: the profile again.** .ci/run on a clean clone of c0db936 under /tmp/ci/Base_Run, with an empty HOME, on this machine's 8 CPUs with nothing else running: 41 min 21 s and 274.3 CPU-minutes of user and system time (16 305 s and 152 s; make test 2480 s: spec step of hackle.toml 2153 s, its faults 301 s), with SIGNOFF PASS for both configurations and all seven faults caught. An earlier clean-clone run of the same commit on an 8-CPU machine of the same kind took 36 min 29 s and 249.4 CPU-minutes, and on this machine one identical conversion deck took 262.8 s of CPU at 15:30 and 308.2 s at 18:23 of the same day. The same work therefore moves by a tenth to a fifth between runs, and the comparisons below are made between runs started in one batch, or on Newton iterations and time points, which do not depend on the machine.
+
+One run of each bench that costs more than 2 run-minutes, with ngspice's `rusage all`, at ss_cold (+0.25 of full scale where the bench has an input), on this machine before its restart (below), the convert run alone:
+
+| run | CPU | equations | Newton iterations | time points accepted / rejected |
+|---|---|---|---|---|
+| convert | 263 s | 2569 | 239 005 | 43 931 / 11 297 |
+| agreement (its conversion; model_step 27 s, the loop and quantizer decks the rest) | 310 s | 2569 | 236 422 | |
+| scan | 329 s | 2569 | 311 590 | 57 669 / 14 432 |
+| bounce | 248 s | | | |
+| int_step | 156 s | | 111 657 | 35 528 in all |
+| model (model_coupling 39 s, model_offset 29 s, model_step 26 s of analysis) | 166 s | | | |
+
+The flow took 335 s of CPU, signoff/hackle_int1.toml about 41 s and pytest about 30 s.
+
+While converting, the convert run takes 243 accepted time points a clock period: 83 in the 20 ns after CLK rises, 82 in the 20 ns after it falls, and 78 at the deck's 5 ns step limit between. After CLK rises, ph2 falls 3.3 ns and ph1 rises 9.3 ns later, and the switches of both integrators and the multiplexer follow; after CLK falls (195.1 ns into the period at ss_cold), ph1 falls at 199.0 ns, the retimed bit moves at 200 ns and ph2 rises at 205.2 ns. Every one of those edges sets the step on its own, so the points follow the edges and not any one device.
+
+A scratch profile of the first 40 us of the same run (power-down, wake-up and 7 us of conversion). The CPU times were taken with other runs beside them and compare only roughly; the counts of iterations and points do not depend on the load.
+
+| deck | Newton iterations | accepted / rejected | CPU |
+|---|---|---|---|
+| c0db936 as it was | 125 169 | 23 278 / 5 870 | 145 s |
+| reltol 2e-3 | 95 198 | 17 556 / 3 099 | 120 s |
+| reltol 1.5e-3 | 107 950 | 20 184 / 4 010 | |
+| xtrtol 14 | 95 574 | 17 525 / 3 052 | 111 s |
+| chgtol 3e-14 | 106 328 | 19 248 / 3 983 | |
+| chgtol 1e-13 | 82 655 | 15 145 / 1 747 | 98 s |
+| reltol 2e-3 and chgtol 3e-14 | 79 353 | 14 579 / 1 304 | 88 s |
+| abstol 1e-11 and vntol 1e-5 | 122 929 | | |
+| clock generator without the ph1e and ph2e drivers | 118 044 | 22 012 / 5 411 | 134 s |
+| the same with reltol 2e-3 | 88 705 | 16 910 / 2 727 | 96 s |
+| the multiplexer's unselected channels cut out (a diagnostic, not a design) | 126 299 | 23 278 / 5 870 | 117 s |
+
+The last line says where a point's cost lies: with 2107 equations in place of 2569 the same points cost 19% less, because a device is evaluated at the first Newton iteration of every point, even with bypass, whether or not it moves. A shared bootstrap a side, the multiplexer of the plan's other choice, would take out about half of those devices, for about 10% of a conversion; it was not built, because ci_time had used its three attempts (below). chgtol 1e-13 moved the ph1 edges by up to 0.5 ns, and the trigger's internal nodes carry charges of that order, so chgtol was not taken further. xtrtol 14 gave about what reltol 2e-3 gave and was not taken further either.
+
+Attempts, each with every figure that a row reads compared before and after at all three corners on the same inputs and samples, and the trigger's decisions inside a lock window counted in every conversion (tools/lock_count.py, which convert, scan and agreement now print as trigger_decisions and lock_transitions):
+
+| attempt | gain | figures | kept |
+|---|---|---|---|
+| the clock generator without its ph1e and ph2e drivers, which reach no device (Clock phases); clean-clone run of 334891c under /tmp/ci/Run_A | 6% of a conversion's Newton iterations in the 40 us profile, 22 of 2569 equations | every row met; phase_gap and phase_gap_21 3.02 and 2.95 ns against 3.14 and 3.08 ns at ff_hot; the conversions give other bitstreams (below) | yes |
+| reltol 2e-3 in convert and scan; clean-clone run of fed9f3c under /tmp/ci/Run_B | a whole conversion at ss_cold, +0.25, 167 945 Newton iterations against 226 684 at 1e-3, and at ff_hot, +0.5, sample 1, 151 723 against 205 385 (-26%), in one batch; CI 40 min 35 s and 262.1 CPU-minutes, on the machine of the baseline | every row met, but 16 decisions inside a lock window in 13 of the 51 conversions against 11 in 10, and every ff_hot mean moved down (table below) | no: a shift of about -0.003 of full scale at ff_hot is an error of the simulation in the figure that the rows judge |
+| reltol 1.5e-3 in convert and scan; clean-clone run of 573a5ac under /tmp/ci/Run_C | convert's run-minutes 103.3 against 122.8 at 1e-3 (-16%), agreement 26.6 against 31.8, scan 9.9 against 12.3, on the same machine on the same evening; CI 27 min 7 s and 173.9 CPU-minutes | every row met; 17 decisions inside a lock window in 13 conversions against 11 in 10; dc_transfer's worst 0.0058 (ff_hot, 0, sample 1, with three of them) against 0.0038; ff_hot means up to 0.0068 of full scale from the 1e-4 reference, where 1e-3 stays within 0.0024 (table below) | no: the gain is a sixth of the conversions, and it buys more decisions inside the window, the behaviour that sets this quantizer apart, and means that err to one side at ff_hot |
+| the convert runs end 67 ns after their last bit is read, and the run to the first word 0.37 us after the word is read (in place of 0.6 and 7.5 us), with attempt 2 | about 1% of convert's run-minutes | the same: nothing is read after the new ends, and a run is the same up to its end | yes |
+
+The before side of attempts 2 and 3 is `signoff run signoff/hackle.toml --only spec` in a copy of 573a5ac with reltol set to 1e-3 in benches/convert.sp and benches/scan.sp (/tmp/exp/r1e-3), which gave the function, dc_transfer, wakeup, active_power, model_agreement and word_tt figures of Run_A to the printed digit and the same 11 decisions inside a window, since the end trims change nothing that is read. The conversions below at ff_hot were run again outside CI with reltol 1e-4 as the reference (about 430 s of CPU each). The first four are the nominal conversions of `signoff sim signoff/hackle.toml convert --corner ff_hot` with the other inputs typed into copies of its deck, on the tree of fed9f3c with reltol set in each copy; the others are runs of the clean-clone runs, each rerun from its own deck. Each figure is the triangular mean less the input, in full scale, with the decisions inside a lock window in brackets.
+
+| conversion | reltol 1e-4 | 1e-3 | 1.5e-3 | 2e-3 |
+|---|---|---|---|---|
+| ff_hot, -0.5, nominal | -0.0005 (0) | -0.0005 (1) | 0 (0) | -0.0034 (1) |
+| ff_hot, 0, nominal | -0.0010 (0) | 0 (0) | 0 (0) | -0.0024 (0) |
+| ff_hot, +0.25, nominal (function) | -0.0010 (0) | -0.0005 (1) | -0.0010 (0) | -0.0043 (1) |
+| ff_hot, +0.5, nominal | -0.0010 (0) | -0.0010 (0) | +0.0010 (0) | -0.0034 (3) |
+| ff_hot, -0.5, sample 1 | -0.0010 (0) | +0.0014 (0) | +0.0005 (1) | |
+| ff_hot, -0.5, sample 2 | -0.0014 (0) | +0.0005 (0) | 0 (1) | |
+| ff_hot, 0, sample 1 | -0.0010 (0) | +0.0014 (0) | +0.0058 (3) | |
+| ff_hot, 0, sample 2 | -0.0010 (0) | -0.0024 (0) | +0.0038 (2) | |
+| ff_hot, 0, sample 3 | -0.0019 (0) | -0.0034 (0) | 0 (1) | |
+| ff_hot, +0.5, sample 1 | -0.0005 (0) | -0.0019 (0) | +0.0029 (0) | |
+| ff_hot, +0.5, sample 2 | -0.0019 (0) | -0.0038 (1) | +0.0005 (2) | |
+| ss_cold, +0.5, sample 2 | -0.0014 (0) | -0.0038 (0) | 0 (1) | |
+
+Against the reference, 1e-3 errs by -0.0024 to +0.0024 of full scale and by nothing on average over these twelve, which is a different bitstream and no more: a 1-bit loop carries any difference of the solution into its later bits, and the triangular mean of 128 bits moves by a few of its 0.00048 steps. 1.5e-3 errs by 0 to +0.0068, +0.0023 on average, and most where it took several decisions inside a window; 2e-3 by -0.0014 to -0.0033 on the four where it ran. The eight sample runs were picked for their decisions or their shift at 1.5e-3, so that column is the worst of it; over all 17 ff_hot conversions of CI the mean error moved from -0.0008 (1e-3) to 0.0000 (1.5e-3), and at tt and ss_cold from -0.0014 to -0.0018 and from -0.0019 to -0.0009. Where no decision falls inside a window, the looser tolerances give other bitstreams of the same spread as 1e-3.
+
+**Decisions inside a lock window.** A trigger transition while the lock of the previous decision still holds is what the lock exists to prevent, so every conversion now counts them. At reltol 1e-3 11 of 4689 decisions fell inside a window, in 10 of the 51 conversions, at every corner, all in ph2 between 240 and 340 ns into the period, where v2 swings back after the DAC's step. One of them (tt, +0.5, sample 1, at 47.46 us) was run again with the step held to 0.25 ns around it by a dummy source whose breakpoints leave the trajectory the same up to there: v2 then settled at +188 mV, the trigger held and the window ended as it should. With the deck's own steps, the solver took a 3.2 ns step across the trigger's switching, v2 was kicked to +282 mV and then fell to -131 mV, and the trigger flipped back while the lock was still high. These decisions are therefore the solver's, a long step across a fast node, and not the circuit's; the reference at 1e-4 took none in its twelve runs. The counts stay printed as figures, and no row holds them: at ngspice's default tolerance one conversion in five has one (Open points, Integrators).
+
+**CI after.** .ci/run on a clean clone of 59fabe7 under /tmp/ci/Run_D, with an empty HOME, on this machine's 8 CPUs with nothing else running: 29 min 33 s and 194.7 CPU-minutes of user and system time (11 624 s and 58 s; make test 1772 s: spec step of hackle.toml 1480 s, its faults 272 s), with SIGNOFF PASS for both configurations and all seven faults caught. Its conversions gave the figures of the 1e-3 copy above to the digit: the same 51 means, 4689 decisions and 11 inside a window. It ran on the machine of the baseline after a restart, and the benches that did not change ran about a fifth faster than in the baseline run (bounce 8.2 against 10.3 run-minutes, model 5.8 against 7.9, flow 4.9 against 5.6, int_step 2.2 against 2.4, crosstalk 1.7 against 2.1), so most of the fall from 274.3 CPU-minutes is the machine's: scaled by those benches, the same commit would take about 240 CPU-minutes in the baseline's state. What was kept takes 5 to 8% of the Newton iterations off a whole conversion (in one batch at ss_cold, +0.25, 226 684 against 239 005, and at ff_hot, +0.5, sample 1, 205 385 against 222 636).
+
+| bench | runs | c0db936 (Base_Run): run-minutes, longest run | 59fabe7 (Run_D) | 573a5ac, reltol 1.5e-3, not kept (Run_C) |
+|---|---|---|---|---|
+| convert | 39 | 176.6, 696 s | 118.5, 440 s | 103.3, 380 s |
+| agreement | 9 | 44.7, 328 s | 30.9, 226 s | 26.6, 190 s |
+| scan | 3 | 17.8, 381 s | 11.5, 237 s | 9.9, 202 s |
+| bounce | 3 | 10.3, 293 s | 8.2, 238 s | 8.1, 238 s |
+| model | 3 | 7.9, 163 s | 5.8, 118 s | 5.9, 120 s |
+| int_step | 1 | 2.4, 147 s | 2.2, 133 s | 2.2, 132 s |
+| crosstalk | 3 | 2.1 | 1.7, 35 s | 1.7, 35 s |
+| flow, clkgen, powerdown, loops, bias_startup, logic | 15 | 7.2, 334 s (flow) | 6.3, 296 s (flow) | 6.4, 299 s (flow) |
+| every run of the spec step | 76 | 269.0 | 185.1 | 164.1 |
+
+| step | c0db936 (Base_Run) | 59fabe7 (Run_D) | 573a5ac (Run_C) |
+|---|---|---|---|
+| spec step of hackle.toml | 2153 s | 1480 s | 1334 s |
+| faults of hackle.toml | 301 s | 272 s | 270 s |
+| make test | 2480 s | 1772 s | 1626 s |
+| .ci/run, wall | 41 min 21 s | 29 min 33 s | 27 min 7 s |
+| .ci/run, user and system CPU time | 274.3 CPU-minutes | 194.7 CPU-minutes | 173.9 CPU-minutes |
+
+Run_B (fed9f3c, reltol 2e-3), made before the restart like the baseline, took 40 min 35 s and 262.1 CPU-minutes. The 30 minutes are met in Run_D and the 175 CPU-minutes are not. ci_time stays in signoff/pending with Run_D's figures after the three attempts above. The lever left is the multiplexer's share of each conversion: a shared bootstrap a side would take out about half of its 112 devices, about a tenth of a conversion by the diagnostic above, and waits, with ci_time, until the specification is built.
+
 ## Open points
 
 ### Clock phases
 
 clk_en must not change in the last 2 ns before clk rises. A release 1.5 ns before the edge gave a 1.2 ns ph1 pulse at tt. Releases 4 ns or more before the edge, and any release while clk is high, gave whole phases. The sequencer should therefore change clk_en just after a rising edge of clk.
 
-The clock generator draws 32.4 uA at tt in the clkgen bench against the 25 uA of the plan. Its six 1 pF loads alone take 27.6 uA (6 x 1 pF x 1.8 V x 2.56 MHz), so the plan's figure can only hold with lighter loads, such as the switch gates and 40 fF of estimated wire that each phase drives in the macro. The early lead is 1.03 ns at ff_hot and 1.57 ns at ss_cold, within 3% of the low end of its 1 to 2 ns range.
+The clock generator draws 32.4 uA at tt in the clkgen bench against the 25 uA of the plan. Its six 1 pF loads alone take 27.6 uA (6 x 1 pF x 1.8 V x 2.56 MHz), so the plan's figure can only hold with lighter loads, such as the switch gates and 40 fF of estimated wire that each phase drives in the macro. The early lead is 1.03 ns at ff_hot and 1.57 ns at ss_cold, within 3% of the low end of its 1 to 2 ns range. doc/crossings.md was made on 8014d68, with the drivers still in, so its clkgen figures are those of the earlier clock generator; Clock phases gives the crossing with the shortest gaps after.
 
 ### Integrators
 
