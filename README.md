@@ -81,7 +81,7 @@ Only hackle_int1 is drawn. The second integrator, the quantizer, the bias, the c
 
 ### CI time
 
-.ci/run on a clean clone with an empty HOME under /tmp/ci, a folder whose path holds capital letters, on this machine's 8 CPUs with nothing else running, before (c0db936, Base_Run) and after (59fabe7, Run_D) the last round of savings. Both ended in SIGNOFF PASS for both configurations with every planted fault caught. Run-minutes are each run's wall time from its deck to its last file, eight runs at a time. The machine was restarted between the two runs and then ran the benches that did not change about a fifth faster (bounce, model, flow, int_step, crosstalk), so most of the fall is the machine's. What was kept, a clock generator without two drivers that reached no device and shorter ends to the conversions, takes 5 to 8% of the Newton iterations off each conversion. Relative tolerances of 2e-3 and 1.5e-3 would have taken a sixth to a quarter off the conversions, and 1.5e-3 brought a clean-clone run to 27 min 7 s and 173.9 CPU-minutes (573a5ac, Run_C), but neither was kept: both took more trigger decisions inside a lock window, which every conversion now counts, and moved ff_hot means against a tighter reference. CI now meets its 30 minutes and stays over its 175 CPU-minutes: doc/notes.md (Run times) records the profile, the attempts and these figures, and signoff/pending says so (ci_time).
+.ci/run on a clean clone with an empty HOME under /tmp/ci, a folder whose path holds capital letters, on this machine's 8 CPUs with nothing else running, before (c0db936, Base_Run) and after (59fabe7, Run_D) the last round of savings. Both ended in SIGNOFF PASS for both configurations with every planted fault caught. Run-minutes are each run's wall time from its deck to its last file, eight runs at a time. The machine was restarted between the two runs and then ran the benches that did not change about a fifth faster (bounce, model, flow, int_step, crosstalk), so most of the fall is the machine's. What was kept, a clock generator without two drivers that reached no device and shorter ends to the conversions, takes 5 to 8% of the Newton iterations off each conversion. Relative tolerances of 2e-3 and 1.5e-3 would have taken a sixth to a quarter off the conversions, and 1.5e-3 brought a clean-clone run to 27 min 7 s and 173.9 CPU-minutes (573a5ac, Run_C), but neither was kept: both took more trigger decisions inside a lock window, which every conversion now counts, and moved ff_hot means against a tighter reference. A second clean-clone run, of d54296d (documents, plots and signoff/pending changed), gave every figure the same in 29 min 50 s and 196.6 CPU-minutes. CI now meets its 30 minutes and stays over its 175 CPU-minutes: doc/notes.md (Run times) records the profile, the attempts and these figures, and signoff/pending says so (ci_time).
 
 | | before | after |
 |---|---|---|
