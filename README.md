@@ -107,7 +107,7 @@ make test     # pytest, then signoff run on every configuration in signoff/, the
 
 Other targets: `make merged` (the merged netlist of hackle_int1 that the benches simulate), `make model` (the model bench at tt), `make logic` and `make flow` (hackle_digital's bench and flow), `make plots` (the datasheet plots, from the run folders of the last `make signoff`; it needs matplotlib from PyPI), and the records outside CI, `make crossings`, `make mismatch`, `make lock-case`, `make step-check` (int1's ph2 steps on transistors against the model's trajectory) and `make bounce-margin` (which needs ImageMagick's convert for its plot).
 
-`make test` needs the project's sign-off command, `signoff`, which is installed on the design machine with ngspice 45, Icarus Verilog 13 and the sky130A PDK under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. A check that fails under a row of signoff/pending gives SIGNOFF OPEN, never PASS. Its one row today, ci_time, is the project's own: CI is over the 175 CPU-minutes it aims at (Results, CI time). pytest, NumPy and KLayout's Python module come from PyPI, and .ci/run installs them. Magic, Netgen and KLayout come with the design machine.
+`make test` needs the project's sign-off command, `signoff`, which is installed on the design machine with ngspice 45, Icarus Verilog 13 and the sky130A PDK under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. A check that fails under a row of signoff/pending gives SIGNOFF OPEN, never PASS. Its rows today are the project's own: ci_time, because CI is over the 175 CPU-minutes it aims at (Results, CI time), and one row for each cell, record and channel of the plan not built yet (the drawings of int2, the quantizer, the bias, the clock generator, the multiplexer and the macro's top level, the overload record with its OVR, and the die-temperature and supply channels). pytest, NumPy and KLayout's Python module come from PyPI, and .ci/run installs them. Magic, Netgen and KLayout come with the design machine.
 
 ## Layout of the repository
 

@@ -52,7 +52,7 @@ Each entry is a failure met while designing, with its cause and its fix, followe
 
 The chain, driver and feedback sections of ip/hackle_clkgen.spice were first typed out by a short throwaway script and then edited by hand. The script is not kept, since the file no longer matches its output.
 
-**Drivers for phases that nothing used.** The clock generator drove eight phases, but hackle_int1 and hackle_int2 switch on ph1eb and ph2eb alone, and their ph1e and ph2e pins reach no device. The two 6/32 um driver pairs still switched 40 fF of estimated wire each at every clock edge, which cost a conversion about 6% of its Newton iterations and 22 of its 2569 equations (Run times). The drivers are gone, the integrators' ph1e and ph2e pins sit on VSSA in hackle_core, and the clkgen bench takes the early lead from ph1eb and ph2eb. With p1a3 and p2a3 now driving the slow stage alone, every phase comes about 0.1 ns sooner after its request, so the non-overlap gaps shrink by 0.12 ns at ff_hot (3.02 and 2.95 ns against 3.14 and 3.08 ns) and by 0.08 to 0.09 ns at the crossing with the shortest gaps (ff, -40 C, 1.98 V, high R and C: 2.76 and 2.70 ns, `signoff sim crossings/hackle_crossings.toml clkgen`), against the 2.5 ns of the rows. The early lead is 1.24 ns at tt, 1.57 ns at ss_cold and 1.03 ns at ff_hot, and the clkgen bench's supply current at tt falls from 42.7 to 32.4 uA.
+**Drivers for phases that nothing used.** The clock generator drove eight phases, but hackle_int1 and hackle_int2 switch on ph1eb and ph2eb alone, and their ph1e and ph2e pins reach no device. The two 6/32 um driver pairs still switched 40 fF of estimated wire each at every clock edge, which cost a conversion about 6% of its Newton iterations and 22 of its 2569 equations (Run times). The drivers are gone, the integrators' ph1e and ph2e pins sit on VSSA in hackle_core, and the clkgen bench takes the early lead from ph1eb and ph2eb. With p1a3 and p2a3 now driving the slow stage alone, every phase comes about 0.1 ns sooner after its request, so the non-overlap gaps shrink by 0.12 ns at ff_hot (3.02 and 2.95 ns against 3.14 and 3.08 ns) and by 0.08 to 0.09 ns at the crossing with the shortest gaps (ff, -40 C, 1.98 V, high R and C: 2.76 and 2.70 ns, `signoff sim crossings/hackle_crossings.toml clkgen`), against the 2.5 ns of the rows. The early lead is 1.24 ns at tt, 1.57 ns at ss_cold and 1.03 ns at ff_hot, and the clkgen bench's supply current at tt falls from 42.7 to 32.4 uA. The figures at the three corners are the clkgen runs of the clean-clone runs of 59fabe7 and c0db936 (Run times), on the clock generator's schematic.
 
 ## Integrators
 
@@ -347,6 +347,8 @@ Against the reference, 1e-3 errs by -0.0024 to +0.0024 of full scale and by noth
 
 **Decisions inside a lock window.** A trigger transition while the lock of the previous decision still holds is what the lock exists to prevent, so every conversion now counts them. At reltol 1e-3 11 of 4689 decisions fell inside a window, in 10 of the 51 conversions, at every corner, all in ph2 between 240 and 340 ns into the period, where v2 swings back after the DAC's step. One of them (tt, +0.5, sample 1, at 47.46 us) was run again with the step held to 0.25 ns around it by a dummy source whose breakpoints leave the trajectory the same up to there: v2 then settled at +188 mV, the trigger held and the window ended as it should. With the deck's own steps, the solver took a 3.2 ns step across the trigger's switching, v2 was kicked to +282 mV and then fell to -131 mV, and the trigger flipped back while the lock was still high. These decisions are therefore the solver's, a long step across a fast node, and not the circuit's; the reference at 1e-4 took none in its twelve runs. The counts stay printed as figures, and no row holds them: at ngspice's default tolerance one conversion in five has one (Open points, Integrators).
 
+**Rows on the lock count that failed.** The count first came with four project rows that held it at zero: lock_function and lock_dc on convert, lock_agreement and lock_scan. In the clean-clone run of 334891c (Run_A) the three on conversions failed, with the solver's decisions above, and lock_scan passed. The cause is the solver's long step across the trigger, not the circuit, and a row at zero would need every conversion at a step that never crosses it, the gear or step-limit runs of Open points (Integrators) at about 1.5 times the time. The four rows were taken out before they landed (fed9f3c), and the figures are printed in every conversion instead.
+
 **CI after.** .ci/run on a clean clone of 59fabe7 under /tmp/ci/Run_D, with an empty HOME, on this machine's 8 CPUs with nothing else running: 29 min 33 s and 194.7 CPU-minutes of user and system time (11 624 s and 58 s; make test 1772 s: spec step of hackle.toml 1480 s, its faults 272 s), with SIGNOFF PASS for both configurations and all seven faults caught. Its conversions gave the figures of the 1e-3 copy above to the digit: the same 51 means, 4689 decisions and 11 inside a window. It ran on the machine of the baseline after a restart, and the benches that did not change ran about a fifth faster than in the baseline run (bounce 8.2 against 10.3 run-minutes, model 5.8 against 7.9, flow 4.9 against 5.6, int_step 2.2 against 2.4, crosstalk 1.7 against 2.1), so most of the fall from 274.3 CPU-minutes is the machine's: scaled by those benches, the same commit would take about 240 CPU-minutes in the baseline's state. What was kept takes 5 to 8% of the Newton iterations off a whole conversion (in one batch at ss_cold, +0.25, 226 684 against 239 005, and at ff_hot, +0.5, sample 1, 205 385 against 222 636).
 
 | bench | runs | c0db936 (Base_Run): run-minutes, longest run | 59fabe7 (Run_D) | 573a5ac, reltol 1.5e-3, not kept (Run_C) |
@@ -377,7 +379,7 @@ Run_B (fed9f3c, reltol 2e-3), made before the restart like the baseline, took 40
 
 clk_en must not change in the last 2 ns before clk rises. A release 1.5 ns before the edge gave a 1.2 ns ph1 pulse at tt. Releases 4 ns or more before the edge, and any release while clk is high, gave whole phases. The sequencer should therefore change clk_en just after a rising edge of clk.
 
-The clock generator draws 32.4 uA at tt in the clkgen bench against the 25 uA of the plan. Its six 1 pF loads alone take 27.6 uA (6 x 1 pF x 1.8 V x 2.56 MHz), so the plan's figure can only hold with lighter loads, such as the switch gates and 40 fF of estimated wire that each phase drives in the macro. The early lead is 1.03 ns at ff_hot and 1.57 ns at ss_cold, within 3% of the low end of its 1 to 2 ns range. doc/crossings.md was made on 8014d68, with the drivers still in, so its clkgen figures are those of the earlier clock generator; Clock phases gives the crossing with the shortest gaps after.
+The clock generator draws 32.4 uA at tt in the clkgen bench (schematic, clean-clone run of 59fabe7) against the 25 uA of the plan. Its six 1 pF loads alone take 27.6 uA (6 x 1 pF x 1.8 V x 2.56 MHz), so the plan's figure can only hold with lighter loads, such as the switch gates and 40 fF of estimated wire that each phase drives in the macro. The early lead is 1.03 ns at ff_hot and 1.57 ns at ss_cold, within 3% of the low end of its 1 to 2 ns range. doc/crossings.md was made on 8014d68, with the drivers still in, so its clkgen figures are those of the earlier clock generator; Clock phases gives the crossing with the shortest gaps after.
 
 ### Integrators
 
