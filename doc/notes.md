@@ -371,7 +371,7 @@ Against the reference, 1e-3 errs by -0.0024 to +0.0024 of full scale and by noth
 | .ci/run, wall | 41 min 21 s | 29 min 33 s | 27 min 7 s |
 | .ci/run, user and system CPU time | 274.3 CPU-minutes | 194.7 CPU-minutes | 173.9 CPU-minutes |
 
-Run_B (fed9f3c, reltol 2e-3), made before the restart like the baseline, took 40 min 35 s and 262.1 CPU-minutes. A second clean-clone run, of d54296d (documents, plots and signoff/pending changed), gave every figure of Run_D to the digit in 29 min 50 s and 196.6 CPU-minutes (make test 1790 s: spec step 1499 s, faults 270 s), under /tmp/ci/Run_E. The 30 minutes are met in Run_D and the 175 CPU-minutes are not. ci_time stays in signoff/pending with Run_D's figures after the three attempts above. The lever left is the multiplexer's share of each conversion: a shared bootstrap a side would take out about half of its 112 devices, about a tenth of a conversion by the diagnostic above, and waits, with ci_time, until the specification is built.
+Run_B (fed9f3c, reltol 2e-3), made before the restart like the baseline, took 40 min 35 s and 262.1 CPU-minutes. A second clean-clone run, of d54296d (documents, plots and signoff/pending changed), gave every figure of Run_D to the digit in 29 min 50 s and 196.6 CPU-minutes (make test 1790 s: spec step 1499 s, faults 270 s), under /tmp/ci/Run_E. A third, of 6d920f7 (signoff/pending lists the parts not built yet; documents), cloned to /tmp/Clean_Clone with ../shared beside it and an empty HOME, gave every figure of Run_D to the digit in 29 min 12 s and 191.4 CPU-minutes of user and system time (11 428 s and 56 s; make test 1751 s: spec step 1462 s, faults 268 s), SIGNOFF PASS for both configurations and all seven faults caught. All three stay under the 220 CPU-minutes that keep a 2-core machine inside CI's 120 minutes, and over the 175 that ci_time holds. The 30 minutes are met in Run_D and the 175 CPU-minutes are not. ci_time stays in signoff/pending with Run_D's figures after the three attempts above. The lever left is the multiplexer's share of each conversion: a shared bootstrap a side would take out about half of its 112 devices, about a tenth of a conversion by the diagnostic above, and waits, with ci_time, until the specification is built.
 
 ## Open points
 
