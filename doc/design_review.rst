@@ -400,3 +400,9 @@ schematic unless a row says that the int1 layout was extracted.
        capacitors, which leaves 16 to 20 fF on the boosted nodes.
      - convert (error_fs) and int_step at ss_cold, with the int1 layout
        extracted; doc/notes.md.
+   * - D5
+     - The datasheet gave DATA high in power-down. PD raised mid-conversion
+       with DATA low leaves it low: ph1b holds the DFF's latches.
+     - minor
+     - Datasheet corrected; no circuit change.
+     - No bench raises PD during a conversion.

@@ -106,7 +106,7 @@ With PD high, the bias and the clock phases are off, every flip-flop of the sequ
 
 | output | state in power-down |
 |---|---|
-| DATA | high (1.8 V at tt, read by convert 10 ns before release) |
+| DATA | not set by PD: holds the last bit retimed before PD rose (high after the supply ramp in convert, 1.8 V at tt read 10 ns before release; PD raised during a conversion with DATA low leaves DATA low) |
 | VALID | low (0 V, same run) |
 | WORD, WORD_VALID, OVR, CH | all low (logic_reset, logic_bench) |
 
