@@ -106,7 +106,7 @@ With PD high, the bias and the clock phases are off, every flip-flop of the sequ
 
 | output | state in power-down |
 |---|---|
-| DATA | not set by PD: holds the last bit retimed before PD rose (high after the supply ramp in convert, 1.8 V at tt read 10 ns before release; PD raised during a conversion with DATA low leaves DATA low) |
+| DATA | not set by PD: hackle_dff, clocked by ph1b, which power-down holds high, keeps the last bit retimed before PD rose, so PD raised during a conversion with DATA low leaves DATA low. After the supply ramp it is high: 1.8 V at tt, read 10 ns before release in the convert run of the sign-off run under Performance (extracted int1). No bench raises PD during a conversion. |
 | VALID | low (0 V, same run) |
 | WORD, WORD_VALID, OVR, CH | all low (logic_reset, logic_bench) |
 
