@@ -373,6 +373,8 @@ Against the reference, 1e-3 errs by -0.0024 to +0.0024 of full scale and by noth
 
 Run_B (fed9f3c, reltol 2e-3), made before the restart like the baseline, took 40 min 35 s and 262.1 CPU-minutes. A second clean-clone run, of d54296d (documents, plots and signoff/pending changed), gave every figure of Run_D to the digit in 29 min 50 s and 196.6 CPU-minutes (make test 1790 s: spec step 1499 s, faults 270 s), under /tmp/ci/Run_E. A third, of 6d920f7 (signoff/pending lists the parts not built yet; documents), cloned to /tmp/Clean_Clone with ../shared beside it and an empty HOME, gave every figure of Run_D to the digit in 29 min 12 s and 191.4 CPU-minutes of user and system time (11 428 s and 56 s; make test 1751 s: spec step 1462 s, faults 268 s), SIGNOFF PASS for both configurations and all seven faults caught. All three stay under the 220 CPU-minutes that keep a 2-core machine inside CI's 120 minutes, and over the 175 that ci_time holds. The 30 minutes are met in Run_D and the 175 CPU-minutes are not. ci_time stays in signoff/pending with Run_D's figures after the three attempts above. The lever left is the multiplexer's share of each conversion: a shared bootstrap a side would take out about half of its 112 devices, about a tenth of a conversion by the diagnostic above, and waits, with ci_time, until the specification is built.
 
+**A clean-clone run on a slower machine.** .ci/run on a clean clone of c2154f7 (documents only changed since 6d920f7) under /tmp/Clean_Clone, with ../shared beside it, an empty HOME and 8 CPUs with nothing else running, took 120 min 41 s and 838.2 CPU-minutes of user and system time (49 972 s and 317 s) and ended in SIGNOFF FAIL for hackle.toml: the convert run at tt and +0.25 of full scale, which goes on to the first word, had not finished at its bench's 25-minute limit, so function_tt, function, wakeup, active_power, power_budget, word_tt, word_tt_exact and word_tt_channel gave no value there. The other 42 spec items and all six faults of hackle.toml passed, and hackle_int1.toml ended in SIGNOFF PASS. Every bench ran 3.2 to 4.4 times as long as in Run_D, by the run folders' times: convert 522.8 run-minutes against 118.5 (with the run that was stopped counted to its last file), scan 45.1 against 11.5, bounce 26.4 against 8.2, int_step 7.6 against 2.2 and crosstalk 7.3 against 1.7. None of those benches or their netlists changed after 6d920f7, and each ngspice run had a CPU to itself: its CPU time kept pace with its wall time, as `ps` showed during the run. This machine is therefore about four times slower for each core than the one behind the figures above. At this speed, CI would be over its 120 minutes even with longer time-outs, so no time-out was raised and no row was put on the pending list. The figures of the README and the datasheet stay those of the sign-off run of 59fabe7.
+
 ## Open points
 
 ### Clock phases
