@@ -2,7 +2,7 @@ int1 supply coupling while integrating, for the model
 
 .param tclk=390.625n
 .param thalf=195.3125n
-.param vstep=0
+* vstep, the supply step of this run, comes from model/characterise.py
 
 * At the default reltol the charge on the floating virtual grounds and CMFB
 * capacitors wanders by a few mV between the runs, which hides int1's drift of a
@@ -12,8 +12,8 @@ int1 supply coupling while integrating, for the model
 * supplies and references
 * One VDDA feeds the bias, int1, the phases and the bit, as in the product. It
 * steps in ph1 of clock 28, once the virtual grounds are within 40 mV of VREFP,
-* by -25 mV in the first run and +25 mV in the second. The coupling bends with
-* the supply at ss_cold, so the runs straddle the corner's own supply.
+* by -25 mV in one run and +25 mV in the other. The coupling bends with the
+* supply at ss_cold, so the runs straddle the corner's own supply.
 vdda vdda 0 pwl(0 {vdd} {28*tclk+100n} {vdd} {28*tclk+101n} {vdd+vstep})
 vrefp refp_s 0 1.3
 rrefp refp_s refp 100
@@ -82,42 +82,22 @@ cw_qn o2n 0 30f $ estimated preamplifier input
 .control
 save o1p o1n
 
-* both runs, with int1 read at the end of ph2 of clocks 42 to 53
+* One run a deck, with VDDA stepped by vstep (-25 mV and +25 mV, one deck each,
+* from model/characterise.py, which runs the two at once and fits the drift to
+* the difference of their reads), and int1 read at the end of ph2 of clocks 42
+* to 53. Both decks draw the same int1, from the same seed in the same order.
 * A 2 ns step limit reads up to 10% high against 1 ns (ff_hot), and saves a
 * third of the run time.
-foreach step -0.025 0.025
-  alterparam vstep = $step
-  reset
-  tran 2n 21.15u
-  let v1 = v(o1p) - v(o1n)
-  let reads = vector(12)
-  let k = 0
-  while k < 12
-    let t = (43 + k)*390.625e-9 - 5e-9
-    meas tran v1_end find v1 at=$&t
-    let reads[k] = v1_end
-    let k = k + 1
-  end
-end
-
-* drift and jump of the difference, per volt between the runs
-* Each pair of clocks holds both bits, which integrate the step differently, so
-* the line is fitted to pair means. The reads start 14 clocks after the step,
-* once the common mode that the step kicked has walked back. The jump is the
-* line at clock 27, before the first ph2 on the stepped supply.
-let diff = tran2.reads - tran1.reads
-let pairs = vector(6)
+tran 2n 21.15u
+let v1 = v(o1p) - v(o1n)
+set numdgt=17
 let k = 0
-while k < 6
-  let pairs[k] = (diff[2*k] + diff[2*k + 1])/2
+while k < 12
+  let t = (43 + k)*390.625e-9 - 5e-9
+  meas tran v1_end find v1 at=$&t
+  let read_now = v1_end
+  print read_now
   let k = k + 1
 end
-let centre = 42.5 + 2*vector(6)
-let slope = mean((centre - mean(centre))*(pairs - mean(pairs)))/mean((centre - mean(centre))^2)
-let jump = mean(pairs) - slope*(mean(centre) - 27)
-let drift1_mv_v = 1000*slope/0.05
-let jump1_mv_v = 1000*jump/0.05
-echo "drift1_mv_v = $&drift1_mv_v"
-echo "jump1_mv_v = $&jump1_mv_v"
 .endc
 .end

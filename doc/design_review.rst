@@ -406,3 +406,12 @@ schematic unless a row says that the int1 layout was extracted.
      - minor
      - Datasheet corrected; no circuit change.
      - No bench raises PD during a conversion.
+   * - D6
+     - The eight bootstrapped multiplexer switches were a quarter of a
+       conversion's MOSFETs and about a fifth of its CPU time, and a
+       machine four times slower a core ran CI past its 120 minutes.
+     - serious
+     - Static low-Vt transmission gates, 40 devices in place of 112. An
+       input must not exceed about 0.6 V while VDDA is off.
+     - crosstalk (mux_ron, crosstalk) and doc/notes.md (Input
+       multiplexer); the CI run in doc/notes.md (Run times).

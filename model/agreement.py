@@ -4,6 +4,7 @@
 import os
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import characterise as blocks
 
@@ -18,18 +19,35 @@ def main():
         vin = float(os.environ["SIGNOFF_VIN_FS"])
         folder = pathlib.Path(env["dir"])
 
-        # only what a DC mean depends on: gain, settling and threshold
+        # The conversion and the block runs that give the model only what a DC mean
+        # depends on (gain, settling and threshold) are independent, so they run at
+        # once, each in a folder of its own.
+        def convert(where):
+            deck = blocks.assemble("benches/convert.sp", env["header"], env["netlist"], where,
+                                   "convert", {"vin_fs": vin})
+            blocks.run(deck, where, ("wake_us",))
+            return {}
+
+        runs = {
+            "transistors": convert,
+            "loops": lambda where: blocks.loops(env, where),
+            "settling": lambda where: blocks.settling(env, where)[0],
+            "quantizer": lambda where: blocks.quantizer(env, where)[0],
+        }
+
+        def start(name):
+            where = folder / name
+            where.mkdir(exist_ok=True)
+            return runs[name](where)
+
+        with ThreadPoolExecutor(len(runs)) as pool:
+            done = dict(zip(runs, pool.map(start, runs)))
         parameters = {}
-        parameters.update(blocks.loops(env, folder))
-        parameters.update(blocks.settling(env, folder)[0])
-        parameters.update(blocks.quantizer(env, folder)[0])
+        for name in ("loops", "settling", "quantizer"):
+            parameters.update(done[name])
         blocks.report(parameters)
 
         transistors = folder / "transistors"
-        transistors.mkdir(exist_ok=True)
-        deck = blocks.assemble("benches/convert.sp", env["header"], env["netlist"], transistors,
-                               "convert", {"vin_fs": vin})
-        blocks.run(deck, transistors, ("wake_us",))
         circuit = mean_code.triangular_mean(mean_code.read_bits(transistors / "bits.txt"))
         decisions, inside = lock_count.read(transistors / "lock.txt")
 

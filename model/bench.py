@@ -22,10 +22,6 @@ TAIL = 2 * max(dec_response.RATIOS)
 SINE = ("+amplitude_fs=0.5", "+frequency_hz=1000")
 RIPPLE = SINE + (f"+count={RECORD}", "+ripple_v=0.01", "+ripple_hz=5000")
 
-# The block runs are independent, so three at a time, longest first, each with a
-# folder of its own. The planted DH fault reruns this bench at three corners on
-# one core each, which left the fault step waiting on eighteen runs in a row.
-WORKERS = 3
 
 
 def characterise(env, folder):
@@ -46,7 +42,11 @@ def characterise(env, folder):
         where.mkdir(exist_ok=True)
         return runs[name](where)
 
-    with ThreadPoolExecutor(WORKERS) as pool:
+    # The block runs are independent, so all of them at once, each with a folder of
+    # its own: seven ngspice runs, as the coupling's two supply steps run side by
+    # side. The planted DH fault reruns this bench at three corners one after
+    # another, so the longest block run sets each corner's time there.
+    with ThreadPoolExecutor(len(runs)) as pool:
         done = dict(zip(runs, pool.map(start, runs)))
     parameters = {}
     for name in ("loops", "settling", "quantizer", "offsets", "coupling", "noise"):
@@ -65,11 +65,16 @@ def main():
         print(f"quantizer_mismatch_seed = {blocks.QUANTIZER_SEED}")
         print(f"integrator_mismatch_seed = {blocks.INTEGRATOR_SEED}")
 
-        record = blocks.model_run(folder, parameters, "sine", SINE + (f"+count={RECORD + TAIL}",))
+        # the sine and ripple runs at once, on one compiled model
+        blocks.model_binary(folder)
+        with ThreadPoolExecutor(2) as pool:
+            sine_run = pool.submit(blocks.model_run, folder, parameters, "sine",
+                                   SINE + (f"+count={RECORD + TAIL}",))
+            ripple_run = pool.submit(blocks.model_run, folder, parameters, "ripple", RIPPLE)
+            record, ripple_record = sine_run.result(), ripple_run.result()
         bits = sndr.read_stream(record)
         sine = sndr.analyse(bits[:RECORD])
-        ripple = sndr.analyse(sndr.read_stream(blocks.model_run(folder, parameters, "ripple",
-                                                                RIPPLE)))
+        ripple = sndr.analyse(sndr.read_stream(ripple_record))
 
         # the same bits through the RTL decimator at both R
         decimated = dec_response.simulate(record, folder, len(bits))

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FULL_SCALE_V = 0.8
@@ -186,12 +187,58 @@ def offsets(env, folder, header):
     return {"offset1_mv": figures["offset1_mv"], "offset2_mv": figures["offset2_mv"]}, figures
 
 
+# model_coupling.sp's two supply steps, one deck each
+COUPLING_STEPS = {"minus": -0.025, "plus": 0.025}
+COUPLING_READS = 12
+READ = re.compile(r"^\s*read_now\s*=\s*([-+0-9.eE]+)\s*$")
+
+
 def coupling(env, folder, header):
-    """VDDA coupling into int1's input, from int1's drift a clock while it integrates."""
-    deck = assemble("benches/model_coupling.sp", header, env["netlist"], folder, "model_coupling")
-    figures = run(deck, folder, ("drift1_mv_v", "jump1_mv_v"))
+    """VDDA coupling into int1's input, from int1's drift a clock while it integrates.
+
+    The two supply steps are independent runs of the same int1 (the same seed and
+    netlist order draw the same devices), so they run at once, each in a folder of
+    its own, and the line is fitted here to the difference of their reads.
+    """
+    def step(name):
+        where = pathlib.Path(folder) / name
+        where.mkdir(exist_ok=True)
+        deck = assemble("benches/model_coupling.sp", header, env["netlist"], where,
+                        "model_coupling", {"vstep": COUPLING_STEPS[name]})
+        run(deck, where)
+        text = deck.with_suffix(".log").read_text(errors="replace")
+        reads = [float(found.group(1)) for found in map(READ.match, text.splitlines()) if found]
+        if len(reads) != COUPLING_READS:
+            raise RunError(f"{deck}: {len(reads)} reads of int1, not {COUPLING_READS}")
+        return reads
+
+    with ThreadPoolExecutor(len(COUPLING_STEPS)) as pool:
+        reads = dict(zip(COUPLING_STEPS, pool.map(step, COUPLING_STEPS)))
+    figures = coupling_fit(reads["minus"], reads["plus"],
+                           COUPLING_STEPS["plus"] - COUPLING_STEPS["minus"])
     a1 = CS1 / CI1
     return {"coupling_fs_v": figures["drift1_mv_v"] * 1e-3 / (a1 * FULL_SCALE_V)}, figures
+
+
+def coupling_fit(minus, plus, step_v):
+    """Drift and jump of int1 a volt of supply, from the reads of the two runs.
+
+    Each pair of clocks holds both bits, which integrate the step differently, so the
+    line is fitted to pair means. The reads start 14 clocks after the step (clock 42),
+    once the common mode that the step kicked has walked back. The jump is the line at
+    clock 27, before the first ph2 on the stepped supply. Both figures keep the six
+    digits that ngspice printed when the deck made the fit itself.
+    """
+    diff = [b - a for a, b in zip(minus, plus)]
+    pairs = [(diff[2 * k] + diff[2 * k + 1]) / 2 for k in range(len(diff) // 2)]
+    centre = [42.5 + 2 * k for k in range(len(pairs))]
+    mean_c = sum(centre) / len(centre)
+    mean_p = sum(pairs) / len(pairs)
+    slope = (sum((c - mean_c) * (p - mean_p) for c, p in zip(centre, pairs)) / len(pairs)
+             / (sum((c - mean_c) ** 2 for c in centre) / len(centre)))
+    jump = mean_p - slope * (mean_c - 27)
+    return {"drift1_mv_v": float(f"{1000 * slope / step_v:.6g}"),
+            "jump1_mv_v": float(f"{1000 * jump / step_v:.6g}")}
 
 
 def noise(env, folder):
@@ -210,10 +257,9 @@ def write_parameters(path, parameters):
             stream.write(f"{key} {value:.9g}\n")
 
 
-def model_run(folder, parameters, name, extra_args=()):
-    """The model in Icarus with these parameters; returns the bitstream's path."""
-    folder = pathlib.Path(folder)
-    binary = folder / "model.vvp"
+def model_binary(folder):
+    """The model's bench compiled by Icarus into this folder, once."""
+    binary = pathlib.Path(folder) / "model.vvp"
     if not binary.exists():
         sources = [ROOT / "rtl" / "hackle_seq.sv", ROOT / "model" / "hackle_model.sv",
                    ROOT / "model" / "hackle_model_tb.sv"]
@@ -221,6 +267,16 @@ def model_run(folder, parameters, name, extra_args=()):
                                 capture_output=True, text=True)
         if result.returncode != 0:
             raise RunError("iverilog: " + result.stderr.strip())
+    return binary
+
+
+def model_run(folder, parameters, name, extra_args=()):
+    """The model in Icarus with these parameters; returns the bitstream's path.
+
+    Runs that share a folder may go at once once model_binary has compiled it.
+    """
+    folder = pathlib.Path(folder)
+    binary = model_binary(folder)
     params = folder / f"{name}.params"
     write_parameters(params, parameters)
     bits = folder / f"{name}.bits"
