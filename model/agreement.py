@@ -4,7 +4,6 @@
 import os
 import pathlib
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import characterise as blocks
 
@@ -34,14 +33,7 @@ def main():
             "settling": lambda where: blocks.settling(env, where)[0],
             "quantizer": lambda where: blocks.quantizer(env, where)[0],
         }
-
-        def start(name):
-            where = folder / name
-            where.mkdir(exist_ok=True)
-            return runs[name](where)
-
-        with ThreadPoolExecutor(len(runs)) as pool:
-            done = dict(zip(runs, pool.map(start, runs)))
+        done = blocks.at_once(folder, runs)
         parameters = {}
         for name in ("loops", "settling", "quantizer"):
             parameters.update(done[name])

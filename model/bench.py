@@ -36,18 +36,11 @@ def characterise(env, folder):
         "loops": lambda where: (blocks.loops(env, where), {}),
         "noise": lambda where: blocks.noise(env, where),
     }
-
-    def start(name):
-        where = folder / name
-        where.mkdir(exist_ok=True)
-        return runs[name](where)
-
     # The block runs are independent, so all of them at once, each with a folder of
     # its own: seven ngspice runs, as the coupling's two supply steps run side by
     # side. The planted DH fault reruns this bench at three corners one after
     # another, so the longest block run sets each corner's time there.
-    with ThreadPoolExecutor(len(runs)) as pool:
-        done = dict(zip(runs, pool.map(start, runs)))
+    done = blocks.at_once(folder, runs)
     parameters = {}
     for name in ("loops", "settling", "quantizer", "offsets", "coupling", "noise"):
         parameters.update(done[name][0])

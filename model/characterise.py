@@ -187,6 +187,21 @@ def offsets(env, folder, header):
     return {"offset1_mv": figures["offset1_mv"], "offset2_mv": figures["offset2_mv"]}, figures
 
 
+def at_once(folder, runs):
+    """Independent runs side by side, each in a folder of its own named for it under folder.
+
+    runs maps a name to a function of that folder; the results come back by name, and
+    the first run that failed raises its error once all have ended.
+    """
+    def start(name):
+        where = pathlib.Path(folder) / name
+        where.mkdir(exist_ok=True)
+        return runs[name](where)
+
+    with ThreadPoolExecutor(len(runs)) as pool:
+        return dict(zip(runs, pool.map(start, runs)))
+
+
 # model_coupling.sp's two supply steps, one deck each
 COUPLING_STEPS = {"minus": -0.025, "plus": 0.025}
 COUPLING_READS = 12
@@ -200,11 +215,9 @@ def coupling(env, folder, header):
     netlist order draw the same devices), so they run at once, each in a folder of
     its own, and the line is fitted here to the difference of their reads.
     """
-    def step(name):
-        where = pathlib.Path(folder) / name
-        where.mkdir(exist_ok=True)
+    def step(where, vstep):
         deck = assemble("benches/model_coupling.sp", header, env["netlist"], where,
-                        "model_coupling", {"vstep": COUPLING_STEPS[name]})
+                        "model_coupling", {"vstep": vstep})
         run(deck, where)
         text = deck.with_suffix(".log").read_text(errors="replace")
         reads = [float(found.group(1)) for found in map(READ.match, text.splitlines()) if found]
@@ -212,8 +225,8 @@ def coupling(env, folder, header):
             raise RunError(f"{deck}: {len(reads)} reads of int1, not {COUPLING_READS}")
         return reads
 
-    with ThreadPoolExecutor(len(COUPLING_STEPS)) as pool:
-        reads = dict(zip(COUPLING_STEPS, pool.map(step, COUPLING_STEPS)))
+    reads = at_once(folder, {name: lambda where, vstep=vstep: step(where, vstep)
+                             for name, vstep in COUPLING_STEPS.items()})
     figures = coupling_fit(reads["minus"], reads["plus"],
                            COUPLING_STEPS["plus"] - COUPLING_STEPS["minus"])
     a1 = CS1 / CI1
