@@ -379,6 +379,8 @@ Run_B (fed9f3c, reltol 2e-3), made before the restart like the baseline, took 40
 
 **CI with static multiplexer gates on the slower machine.** .ci/run on a clean clone of bf2bd95 under /tmp/ci2/Clean_Clone, with ../shared beside it, an empty HOME and 8 CPUs with nothing else running, on the machine of the run above (a lone `signoff sim signoff/hackle.toml powerdown --corner tt` took 53 s there that day), took 98 min 45 s and 704.6 CPU-minutes of user and system time (41 980 s and 298 s; make test 5923 s: spec step of hackle.toml 5360 s, its faults 521 s) and ended in SIGNOFF PASS for both configurations, with all seven faults caught. Against the run of c2154f7 above: the multiplexer's static gates (Input multiplexer) took convert from 522.8 to 458.1 run-minutes with the run to the first word now whole (1762 s, where the 25-minute limit had stopped it), agreement from 139.2 to 108.1 and scan from 45.1 to 40.1; the model bench's block runs at once, with the coupling's two supply steps side by side, took the faults from 683 s to 521 s (dh_delay_cap's model bench took about 160 s a corner alone in a `signoff sim` at ss_cold, against about 250 s); bounce, which did not change, took 31.2 run-minutes against 26.4. The model's figures and those of the agreement's block runs are the same to the printed digit as in the run of c2154f7, as the scratch runs before the change had shown on the bootstrapped multiplexer. The figures that the multiplexer moves are in the README and the datasheet; over the 51 conversions, 8 of 4783 trigger decisions fell inside a lock window, in 8 conversions, against 11 of 4689 in 10 in Run_D. dc_transfer's worst is now 0.0077 of full scale (ss_cold, 0, sample 1, one of those 8 conversions) against 0.0038, and its mean over the 36 runs 0.0018 against 0.0015. The time-outs that signoff/hackle.toml now sets (convert 60 minutes, scan 40, bounce and model 30, agreement 40) are guards: the longest run, the conversion to the first word, took 29.4 minutes here. CI is inside its 120 minutes on this machine and over the 175 CPU-minutes that it aims at, which were set on the faster one; ci_time stays in signoff/pending.
 
+A second clean-clone run, of 5e9408e (documents, plots, signoff/pending, and model/characterise.py's at_once, which now starts the coupling's two steps, the model bench's block runs and the agreement bench's runs in place of three copies of the same code), under /tmp/ci3/Clean_Clone on the same machine, gave every row's and every fault's text in report.json the same, and the same bitstreams in all 39 convert runs, in 99 min 20 s and 707.9 CPU-minutes (42 176 s and 298 s; make test 5957 s: spec step 5415 s, faults 482 s), with SIGNOFF PASS for both configurations.
+
 ## Open points
 
 ### Clock phases
