@@ -190,8 +190,9 @@ def offsets(env, folder, header):
 def at_once(folder, runs):
     """Independent runs side by side, each in a folder of its own named for it under folder.
 
-    runs maps a name to a function of that folder; the results come back by name, and
-    the first run that failed raises its error once all have ended.
+    runs maps a name to a function of that folder; the results come back by name. A run
+    that failed raises its error once every run has ended (the first failed one in the
+    order of runs).
     """
     def start(name):
         where = pathlib.Path(folder) / name

@@ -90,3 +90,30 @@ def test_missing_cosim_logic_fails_at_once(tmp_path):
     line = f'.model seq_logic d_cosim simulation="ivlng" sim_args=["{tmp_path / "none.vvp"}"]'
     with pytest.raises(characterise.RunError, match="make rtl"):
         characterise.local_logic(line, tmp_path)
+
+
+def test_coupling_fit_recovers_a_line():
+    # plus - minus grows by 1 uV a clock from clock 42, and is 3 uV at clock 27,
+    # over a 50 mV supply step: 0.02 mV/V of drift and 0.06 mV/V of jump
+    minus = [0.1] * 12
+    plus = [0.1 + 3e-6 + 1e-6 * (42 + k - 27) for k in range(12)]
+    figures = characterise.coupling_fit(minus, plus, 0.05)
+    assert figures["drift1_mv_v"] == pytest.approx(0.02, rel=1e-5)
+    assert figures["jump1_mv_v"] == pytest.approx(0.06, rel=1e-5)
+
+
+def test_at_once_raises_a_failed_run_after_the_others(tmp_path):
+    ended = []
+
+    def good(where):
+        ended.append(where.name)
+        return where.name
+
+    def bad(where):
+        raise characterise.RunError("planted")
+
+    with pytest.raises(characterise.RunError):
+        characterise.at_once(tmp_path, {"bad": bad, "good": good})
+    assert ended == ["good"]
+    assert (tmp_path / "bad").is_dir() and (tmp_path / "good").is_dir()
+    assert characterise.at_once(tmp_path, {"a": good, "b": good}) == {"a": "a", "b": "b"}

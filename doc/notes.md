@@ -36,7 +36,7 @@ Each entry is a failure met while designing, with its cause and its fix, followe
 
 **What the multiplexer costs a conversion.** One convert run at ss_cold, +0.25 of full scale (`signoff sim`, one run at one corner), took 222 s of CPU with the first multiplexer (the same devices as now, with an 8/0.15 um switch) against 167 s without it (the same deck on e17de14, both on this machine at once with one other run). A 40 us profile of the same run with `rusage all` gave 2569 circuit equations against 1939 and 23 179 accepted time points against 22 449 (+3%), so the cost is in each time point: matrix load 56.6 s against 41.4 s and factoring 20.4 s against 14.9 s. The kit's MOSFET model gives each of the 112 new devices about five internal nodes. Run times below gives what was done about it.
 
-**The bootstraps set a fifth of every conversion's cost, and on a slower machine CI ran past its 120 minutes.** Cause: the eight bootstrapped switches and their ph1 gating were 112 of the 438 MOSFETs of a conversion, each with the kit's five internal nodes, and each boosted every ph1 in the selected channel, which put five more sequential edges after each ph1 edge. On a machine about four times slower a core, .ci/run took 120 min 41 s and the conversion to the first word stopped at its 25-minute limit (Run times). Fix: each channel and side is now one static low-Vt transmission gate (nfet_01v8_lvt 32/0.15 um, pfet_01v8_lvt 64/0.35 um), gated by NAND(sel, pdb) on VDDA, 40 devices in all. Low-Vt devices close the mid-rail dead zone of a standard-Vt gate at ss, -40 C and 1.62 V: a scratch operating-point run of the gate alone (one mismatch draw) gave 0.36 kOhm at 0.9 V and 0.10 kOhm at 1.3 V there, 0.20 kOhm at 0.9 V at ss and 85 C, 0.07 at tt and 0.04 at ff_hot. The first 20 us of a conversion at tt, 0 of full scale, sample 2 (a scratch copy of the sign-off deck with `rusage all`, both runs at once on this machine) took 141.2 s of CPU against 178.5 s with the bootstraps (-21%), with 2143 circuit equations against 2547, 50 058 Newton iterations against 52 739 and 9804 accepted time points against 10 163. `signoff sim signoff/hackle.toml crosstalk powerdown` on the new gate gave mux_ron 0.27, 0.68 and 0.34 kOhm at ff_hot, ss_cold and tt (the largest at 0.9 V at ss_cold, against 0.44 kOhm with the bootstraps, at 1.3 V), crosstalk at most 1.0e-8 of full scale, and 0.019 uA in power-down at ff_hot, as before. The gate injects no charge and moves with no clock, so the channel's source now supplies only the sampled charge. Each pfet's n-well sits on VDDA, so an input above about 0.6 V while VDDA is off forward-biases it; the datasheet says so. The planted gating fault (tests/faults/mux_gate.patch) was rewritten for the new gate, with sel tied on at the NAND so that every channel is on while PD is low; in a patched copy, crosstalk at tt read 0.026 of full scale against its 0.001. The crossing runs of doc/crossings.md were made on the bootstrapped multiplexer and were not rerun.
+**The bootstraps set a fifth of every conversion's cost, and on a slower machine CI ran past its 120 minutes.** Cause: the eight bootstrapped switches and their ph1 gating were 112 of the 438 MOSFETs of a conversion, each with the kit's five internal nodes, and each boosted every ph1 in the selected channel, which put five more sequential edges after each ph1 edge. On a machine about four times slower a core, .ci/run took 120 min 41 s and the conversion to the first word stopped at its 25-minute limit (Run times). Fix: each channel and side is now one static low-Vt transmission gate (nfet_01v8_lvt 32/0.15 um, pfet_01v8_lvt 64/0.35 um), gated by NAND(sel, pdb) on VDDA, 40 devices in all. Low-Vt devices close the mid-rail dead zone of a standard-Vt gate at ss, -40 C and 1.62 V: a scratch operating-point run of the gate alone (one mismatch draw) gave 0.36 kOhm at 0.9 V and 0.10 kOhm at 1.3 V there, 0.20 kOhm at 0.9 V at ss and 85 C, 0.07 at tt and 0.04 at ff_hot. The first 20 us of a conversion at tt, 0 of full scale, sample 2 (a scratch copy of the sign-off deck with `rusage all`, int1 as its merged extraction and every other block as its schematic, both runs at once on this machine) took 141.2 s of CPU against 178.5 s with the bootstraps (-21%), with 2143 circuit equations against 2547, 50 058 Newton iterations against 52 739 and 9804 accepted time points against 10 163. `signoff sim signoff/hackle.toml crosstalk powerdown` on the new gate (int1 extracted, the multiplexer and the other blocks as schematics) gave mux_ron 0.27, 0.68 and 0.34 kOhm at ff_hot, ss_cold and tt (the largest at 0.9 V at ss_cold, against 0.44 kOhm with the bootstraps, at 1.3 V), crosstalk at most 1.0e-8 of full scale, and 0.019 uA in power-down at ff_hot, as before. The gate injects no charge and moves with no clock, so the channel's source now supplies only the sampled charge. Each pfet's n-well sits on VDDA, so an input above about 0.6 V while VDDA is off forward-biases it; the datasheet says so. The planted gating fault (tests/faults/mux_gate.patch) was rewritten for the new gate, with sel tied on at the NAND so that every channel is on while PD is low; in a patched copy, crosstalk at tt read 0.026 of full scale against its 0.001. The crossing runs of doc/crossings.md were made on the bootstrapped multiplexer and were not rerun.
 
 ## Bias
 
@@ -377,7 +377,7 @@ Run_B (fed9f3c, reltol 2e-3), made before the restart like the baseline, took 40
 
 **A clean-clone run on a slower machine.** .ci/run on a clean clone of c2154f7 (documents only changed since 6d920f7) under /tmp/Clean_Clone, with ../shared beside it, an empty HOME and 8 CPUs with nothing else running, took 120 min 41 s and 838.2 CPU-minutes of user and system time (49 972 s and 317 s) and ended in SIGNOFF FAIL for hackle.toml: the convert run at tt and +0.25 of full scale, which goes on to the first word, had not finished at its bench's 25-minute limit, so function_tt, function, wakeup, active_power, power_budget, word_tt, word_tt_exact and word_tt_channel gave no value there. The other 42 spec items and all six faults of hackle.toml passed, and hackle_int1.toml ended in SIGNOFF PASS. Every bench ran 3.2 to 4.4 times as long as in Run_D, by the run folders' times: convert 522.8 run-minutes against 118.5 (with the run that was stopped counted to its last file), scan 45.1 against 11.5, bounce 26.4 against 8.2, int_step 7.6 against 2.2 and crosstalk 7.3 against 1.7. None of those benches or their netlists changed after 6d920f7, and each ngspice run had a CPU to itself: its CPU time kept pace with its wall time, as `ps` showed during the run. This machine is therefore about four times slower for each core than the one behind the figures above. At this speed, CI would be over its 120 minutes even with longer time-outs, so no time-out was raised and no row was put on the pending list. The figures of the README and the datasheet stay those of the sign-off run of 59fabe7.
 
-**CI with static multiplexer gates on the slower machine.** .ci/run on a clean clone of bf2bd95 under /tmp/ci2/Clean_Clone, with ../shared beside it, an empty HOME and 8 CPUs with nothing else running, on the machine of the run above (a lone `signoff sim signoff/hackle.toml powerdown --corner tt` took 53 s there that day), took 98 min 45 s and 704.6 CPU-minutes of user and system time (41 980 s and 298 s; make test 5923 s: spec step of hackle.toml 5360 s, its faults 521 s) and ended in SIGNOFF PASS for both configurations, with all seven faults caught. Against the run of c2154f7 above: the multiplexer's static gates (Input multiplexer) took convert from 522.8 to 458.1 run-minutes with the run to the first word now whole (1762 s, where the 25-minute limit had stopped it), agreement from 139.2 to 108.1 and scan from 45.1 to 40.1; the model bench's block runs at once, with the coupling's two supply steps side by side, took the faults from 683 s to 521 s (dh_delay_cap's model bench took about 160 s a corner alone in a `signoff sim` at ss_cold, against about 250 s); bounce, which did not change, took 31.2 run-minutes against 26.4. The model's figures and those of the agreement's block runs are the same to the printed digit as in the run of c2154f7, as the scratch runs before the change had shown on the bootstrapped multiplexer. The figures that the multiplexer moves are in the README and the datasheet; over the 51 conversions, 8 of 4783 trigger decisions fell inside a lock window, in 8 conversions, against 11 of 4689 in 10 in Run_D. dc_transfer's worst is now 0.0077 of full scale (ss_cold, 0, sample 1, one of those 8 conversions) against 0.0038, and its mean over the 36 runs 0.0018 against 0.0015. The time-outs that signoff/hackle.toml now sets (convert 60 minutes, scan 40, bounce and model 30, agreement 40) are guards: the longest run, the conversion to the first word, took 29.4 minutes here. CI is inside its 120 minutes on this machine and over the 175 CPU-minutes that it aims at, which were set on the faster one; ci_time stays in signoff/pending.
+**CI with static multiplexer gates on the slower machine.** .ci/run on a clean clone of bf2bd95 under /tmp/ci2/Clean_Clone, with ../shared beside it, an empty HOME and 8 CPUs with nothing else running, on the machine of the run above (a lone `signoff sim signoff/hackle.toml powerdown --corner tt` took 53 s there that day), took 98 min 45 s and 704.6 CPU-minutes of user and system time (41 980 s and 298 s; make test 5923 s: spec step of hackle.toml 5360 s, its faults 521 s) and ended in SIGNOFF PASS for both configurations, with all seven faults caught. Against the run of c2154f7 above: the multiplexer's static gates (Input multiplexer) took convert from 522.8 to 458.1 run-minutes with the run to the first word now whole (1762 s, where the 25-minute limit had stopped it), agreement from 139.2 to 108.1 and scan from 45.1 to 40.1; the model bench's block runs at once, with the coupling's two supply steps side by side, took the faults from 683 s to 521 s (dh_delay_cap's model bench took about 160 s a corner alone in a `signoff sim` at ss_cold, against about 250 s); bounce, which did not change, took 31.2 run-minutes against 26.4. The model's figures and those of the agreement's block runs are the same to the printed digit as in the run of c2154f7, as the scratch runs before the change had shown on the bootstrapped multiplexer. The figures that the multiplexer moves are in the README and the datasheet; over the 51 conversions, 8 of 4783 trigger decisions fell inside a lock window, in 8 conversions, against 11 of 4689 in 10 in Run_D. dc_transfer's worst is now 0.0077 of full scale (ss_cold, 0, sample 1, one of those 8 conversions) against 0.0038, and its mean over the 36 runs 0.0018 against 0.0015. The time-outs that signoff/hackle.toml now sets (convert 60 minutes, scan 40, bounce and model 30, agreement 40) are guards: the longest run, the conversion to the first word, took 29.4 minutes here. CI is inside its 120 minutes on this machine, but over the 175 CPU-minutes that it aims at and over the 220 that would keep a 2-core machine of this speed inside 120 minutes; both were set on the faster machine, and ci_time stays in signoff/pending.
 
 A second clean-clone run, of 5e9408e (documents, plots, signoff/pending, and model/characterise.py's at_once, which now starts the coupling's two steps, the model bench's block runs and the agreement bench's runs in place of three copies of the same code), under /tmp/ci3/Clean_Clone on the same machine, gave every row's and every fault's text in report.json the same, and the same bitstreams in all 39 convert runs, in 99 min 20 s and 707.9 CPU-minutes (42 176 s and 298 s; make test 5957 s: spec step 5415 s, faults 482 s), with SIGNOFF PASS for both configurations.
 
