@@ -401,8 +401,8 @@ schematic unless a row says that the int1 layout was extracted.
      - convert (error_fs) and int_step at ss_cold, with the int1 layout
        extracted; doc/notes.md.
    * - D5
-     - The datasheet gave DATA high in power-down. PD raised mid-conversion
-       with DATA low leaves it low: ph1b holds the DFF's latches.
+     - The datasheet gave DATA high in power-down. PD leaves DATA at the
+       last retimed bit, and PD inside ph1 lets one more bit through.
      - minor
      - Datasheet corrected; no circuit change.
      - No bench raises PD during a conversion.

@@ -106,7 +106,7 @@ With PD high, the bias and the clock phases are off, every flip-flop of the sequ
 
 | output | state in power-down |
 |---|---|
-| DATA | not set by PD: hackle_dff, clocked by ph1b, which power-down holds high, keeps the last bit retimed before PD rose, so PD raised during a conversion with DATA low leaves DATA low. After the supply ramp it is high: 1.8 V at tt, read 10 ns before release in the convert run of the sign-off run under Performance (extracted int1). No bench raises PD during a conversion. |
+| DATA | not set by PD: hackle_dff keeps the last bit that it retimed, low or high. The clock phases stop only once a ph1 in progress has ended, so where PD rises while CLK is high the DFF retimes once more at that CLK fall, and DATA can change after PD has risen. After the supply ramp it is high: 1.8 V at tt, read 10 ns before release in the convert run of the sign-off run under Performance (extracted int1). No bench raises PD during a conversion. |
 | VALID | low (0 V, same run) |
 | WORD, WORD_VALID, OVR, CH | all low (logic_reset, logic_bench) |
 
