@@ -21,7 +21,7 @@ hackle crosstalk: input multiplexer and int1's sampling network, a few clocks
 *             25: on-resistance at VREFP and VREFN in clock 28.
 *
 * The on-resistance is that of both switches fully on: 60 ns into ph1, once the
-* bottom plates have settled and int1's bootstrap has boosted, the channel's
+* bottom plates have settled and the bootstraps have boosted, the channel's
 * source ramps by 20 mV in 20 ns towards mid-scale, and 12 ns into the ramp the
 * voltage from the channel pin to the bottom plate is read over the current into
 * int1's input. The source's own 1 kOhm and 5 pF are outside that path.
@@ -108,7 +108,7 @@ rrst rst_s rst 1k
 * int1's bias pin, the 10 uA that hackle_bias gives it
 iib vdda ib 10u
 
-xmux vdda 0 vin0p vin0n vin1p vin1n vin2p vin2n vcm sel3 sel2 sel1 sel0 pdb mxp mxn hackle_mux
+xmux vdda 0 vin0p vin0n vin1p vin1n vin2p vin2n vcm sel3 sel2 sel1 sel0 ph1 pdb mxp mxn hackle_mux
 * the core's wire loads between the multiplexer and int1
 cw_mxp mxp 0 10f
 cw_mxn mxn 0 10f

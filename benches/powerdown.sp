@@ -25,8 +25,8 @@ crefn vrefn 0 100p
 vcm_src vcm_b 0 0.90
 rcm vcm_b vcm 50
 ccm vcm 0 100p
-* channels at the ends of the input range, so that the held-off gates and their
-* junctions see their largest voltages
+* channels at the ends of the input range, so that the held switches and
+* their bootstraps see their largest voltages
 vin0p_src vin0p_b 0 1.3
 rin0p vin0p_b vin0p 1k
 vin0n_src vin0n_b 0 0.5

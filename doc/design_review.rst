@@ -407,11 +407,9 @@ schematic unless a row says that the int1 layout was extracted.
      - Datasheet corrected; no circuit change.
      - No bench raises PD during a conversion.
    * - D6
-     - The eight bootstrapped multiplexer switches were a quarter of a
-       conversion's MOSFETs and about a fifth of its CPU time, and a
-       machine four times slower a core ran CI past its 120 minutes.
-     - serious
-     - Static low-Vt transmission gates, 40 devices in place of 112. An
-       input must not exceed about 0.6 V while VDDA is off.
-     - crosstalk (mux_ron, crosstalk) and doc/notes.md (Input
-       multiplexer); the CI run in doc/notes.md (Run times).
+     - The multiplexer used low-Vt devices, outside the named
+       nfet_01v8, pfet_01v8 and cap_mim_m3_1.
+     - minor
+     - Bootstrapped nfet_01v8 switches restored; tools/device_types.py
+       fails on any other device type.
+     - tests/test_device_types.py; crosstalk (mux_ron, crosstalk).

@@ -9,7 +9,7 @@ xbias vdda vssa bias_en pd pdb ib_int1 ib_int2 ib_quant hackle_bias
 xclk vdda vssa clk clk_en ph1 ph1b ph1eb ph2 ph2b ph2eb hackle_clkgen
 
 * input multiplexer, in front of int1's own input switches
-xmux vdda vssa vin0p vin0n vin1p vin1n vin2p vin2n vcm sel3 sel2 sel1 sel0 pdb mxp mxn hackle_mux
+xmux vdda vssa vin0p vin0n vin1p vin1n vin2p vin2n vcm sel3 sel2 sel1 sel0 ph1 pdb mxp mxn hackle_mux
 
 * The integrators' ph1e and ph2e pins reach no device inside them, so they sit on
 * VSSA and the clock generator drives only the inverted early phases.

@@ -1,12 +1,12 @@
 # hackle
 
-hackle is a hard macro on SKY130 that digitises the slow diagnostic signals of an optical transceiver. It is a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator clocked at 2.56 MS/s for a 10 kHz band. The quantizer is a CMOS Schmitt trigger with dynamic hysteresis: after each decision it ignores disturbance on its input and on the rails, which it shares with SerDes logic, for a lock window of about 15% of the clock period, and it still keeps a single threshold. A sinc3 decimator on chip turns the bitstream into 16-bit words at 20 or 10 kS/s, and a channel sequencer tags each word with the channel it converted (laser bias, received power, temperature or zero), one channel at a time or in a scan, through an input multiplexer of static low-Vt transmission gates in front of the first integrator.
+hackle is a hard macro on SKY130 that digitises the slow diagnostic signals of an optical transceiver. It is a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator clocked at 2.56 MS/s for a 10 kHz band. The quantizer is a CMOS Schmitt trigger with dynamic hysteresis: after each decision it ignores disturbance on its input and on the rails, which it shares with SerDes logic, for a lock window of about 15% of the clock period, and it still keeps a single threshold. A sinc3 decimator on chip turns the bitstream into 16-bit words at 20 or 10 kS/s, and a channel sequencer tags each word with the channel it converted (laser bias, received power, temperature or zero), one channel at a time or in a scan, through an input multiplexer of bootstrapped switches in front of the first integrator.
 
 ```
- VIN0P/N (laser bias) ───┐ MUX: a low-Vt
- VIN1P/N (received power)┤ gate a channel
+ VIN0P/N (laser bias) ───┐ MUX: a bootstrapped
+ VIN1P/N (received power)┤ switch a channel
  VIN2P/N (temperature) ──┤ and side, ──► INT1 ─────────────► INT2 ─────────────► QUANT ───────────────────┬────► DATA
- VCM (zero) ─────────────┘ sel AND pdb   OTA1, SC-CMFB,      OTA2, SC-CMFB,      preamp ► DH Schmitt ► DFF │
+ VCM (zero) ─────────────┘ sel AND ph1   OTA1, SC-CMFB,      OTA2, SC-CMFB,      preamp ► DH Schmitt ► DFF │
                              ▲ sel[3:0]  bootstrapped in,    DAC switches              │                   ▼
                              (from SEQ)  DAC switches                                  │              DEC (sinc3, R = 128 or 256) ──► WORD[15:0]
                                              ▲                   ▲                     │                   ▲                          WORD_VALID, OVR
@@ -77,7 +77,7 @@ At the crossing where int1 gets the least bias (ff, -40 C, 1.98 V, high R and C)
 
 The cell measures 351.9 x 162.3 um (57 115 um2), against 265.6 x 143.0 um before. Its picture, drawn from the GDS by layout/picture.py (`make plots`), is doc/hackle_int1_layout.png.
 
-Only hackle_int1 is drawn. The second integrator, the quantizer, the bias, the clock generator and the macro's top level are not drawn, and hackle_digital is routed by the flow but not placed in a macro layout. The input multiplexer, the last of the specification's later work, is built on transistors as a schematic of static low-Vt transmission gates (doc/datasheet.md, Input multiplexer) and is not drawn either.
+Only hackle_int1 is drawn. The second integrator, the quantizer, the bias, the clock generator and the macro's top level are not drawn, and hackle_digital is routed by the flow but not placed in a macro layout. The input multiplexer, the last of the specification's later work, is built on transistors as a schematic and is not drawn either.
 
 ### CI time
 

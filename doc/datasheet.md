@@ -1,11 +1,11 @@
 # hackle datasheet
 
-hackle is a hard macro on SKY130 that converts a slow differential signal into 16-bit words. It is a second-order, fully differential switched-capacitor delta-sigma modulator clocked at 2.56 MHz, followed on chip by a sinc3 decimator that gives words at 20 kS/s (R = 128) or 10 kS/s (R = 256), with the bitstream still on its own pin for a filter elsewhere. It was designed for the diagnostics monitor of an optical transceiver, where it shares its supply and ground with SerDes logic. Its quantizer is a CMOS Schmitt trigger with dynamic hysteresis, which keeps one threshold but ignores disturbance on its input and on the rails for a lock window after every decision. A channel sequencer selects laser bias, received power, temperature or zero, one at a time or in a scan, through an input multiplexer of static low-Vt transmission gates in front of the first integrator, and tags each word with its channel.
+hackle is a hard macro on SKY130 that converts a slow differential signal into 16-bit words. It is a second-order, fully differential switched-capacitor delta-sigma modulator clocked at 2.56 MHz, followed on chip by a sinc3 decimator that gives words at 20 kS/s (R = 128) or 10 kS/s (R = 256), with the bitstream still on its own pin for a filter elsewhere. It was designed for the diagnostics monitor of an optical transceiver, where it shares its supply and ground with SerDes logic. Its quantizer is a CMOS Schmitt trigger with dynamic hysteresis, which keeps one threshold but ignores disturbance on its input and on the rails for a lock window after every decision. A channel sequencer selects laser bias, received power, temperature or zero, one at a time or in a scan, through an input multiplexer of bootstrapped switches in front of the first integrator, and tags each word with its channel.
 ```
  VIN0P/N (laser bias) ───┐
  VIN1P/N (received power)┤ input multiplexer:
- VIN2P/N (temperature) ──┤ low-Vt gates ──────────► INT1 ──► INT2 ──► preamp ► DH Schmitt ► DFF ──┬────────────► DATA
- VCM (zero) ─────────────┘ sel AND pdb               ▲         ▲                              │   │
+ VIN2P/N (temperature) ──┤ bootstrapped switches ──► INT1 ──► INT2 ──► preamp ► DH Schmitt ► DFF ──┬────────────► DATA
+ VCM (zero) ─────────────┘ sel AND ph1               ▲         ▲                              │   │
                              ▲                       └─ d/db ──┴──────────────────────────────┘   └► sinc3 decimator ─► WORD[15:0], WORD_VALID, OVR
  CLK ──► clock phases        │   bias (beta multiplier)                                                 ▲ clear, R
  PD, SEL[1:0], SCAN, OSR ──► sequencer ─────────────────────────────────────────────────────────────────┘
@@ -96,7 +96,7 @@ A scan of the four channels takes 1732 clocks (677 us) at R = 128 and 3268 clock
 | 2 | 2 | VIN2P, VIN2N | temperature |
 | 3 | 3 | VCM on both sides, inside the macro | zero: the word of this channel is the macro's own offset, for firmware to subtract |
 
-ip/hackle_mux.spice puts one low-Vt transmission gate on each side of each channel (nfet_01v8_lvt 32/0.15 um beside pfet_01v8_lvt 64/0.35 um), in series with the first integrator's own bootstrapped input switch, which alone samples. A standard-Vt gate has a dead zone around mid-rail at ss, -40 C and 1.62 V (247 kohm at 0.9 V for 4/0.15 + 8/0.15 um), which the low-Vt devices close: the gate alone measured 0.36 kohm at 0.9 V and 0.10 kohm at 1.3 V there on the kit's models (a scratch operating-point run with one mismatch draw, outside sign-off). Each channel's sel is gated with the bias block's inverted power-down by a NAND on VDDA whose PMOS are long for leakage. The selected channel's gate stays on through the conversion and the others stay off, with their nfet gate at VSSA and their pfet gate at VDDA, so nothing in the multiplexer moves with the clock, it injects no charge into the sampling, and PD holds every channel off. sel changes only while the sequencer holds the integrators in reset. Each pfet's n-well sits on VDDA, so an input pin must not be driven above about 0.6 V while VDDA is off, or it forward-biases that junction into the supply. The pair's on-resistance, the crosstalk, the offset between channels and the channel change are under Performance.
+ip/hackle_mux.spice puts one bootstrapped NMOS switch on each side of each channel, of the kind that the first integrator samples with, in series with the first integrator's own bootstrapped input switch. Each is twice int1's (16/0.15 um with a 300 fF bootstrap capacitor), because int1's own switch, on its extraction, takes up to 0.81 kohm of the pair's 1 kohm budget at the coldest, slowest crossing. Inside the multiplexer, each channel's sel is gated with ph1 and with the bias block's inverted power-down by a NAND on VDDA whose PMOS are long for leakage. Only the selected channel's bootstrap runs on ph1. The others hold their switch gate at VSSA and their bootstrap capacitor charged, so an unselected switch sits at a gate-source voltage of -0.5 V or less for any input from VREFN to VREFP, and PD holds every channel off. The charge on Cs1 is set where the first integrator's top plate opens at ph1e, while both switches in series still hold the bottom plate on the source, so the multiplexer's own charge injection at the end of ph1 does not reach Cs1, and channel 3 samples VCM through the same kind of switch as the others. The switch pair's on-resistance, the crosstalk, the offset between channels and the channel change are under Performance.
 
 A channel's source must recharge Cs1 (1 pF a side) in each ph1 from the reference that the last bit chose. In the crosstalk run at tt of the sign-off run under Performance (int1 extracted, the multiplexer as schematic), with the bits alternating, a source gave at most 0.54 pC a clock at 0.9 V, 1.03 pC at 1.3 V and 0.88 pC at 0.5 V, and 0.17 uA on average at 0.9 V, where the sampled charge cancels over two clocks (0.12 to 0.26 uA over the three corners). In a conversion the bits follow the input, so the sampled charge averages to zero at any input. With the sign-off benches' source impedance, 1 kohm with 5 pF to ground, Cs1's bottom plate comes within 1 mV of the pin 13 ns into ph1 after a 0.4 V step and 20 ns after a 0.8 V step at tt, and 25 and 27 ns at ss_cold (same run), against a ph1 of 190 ns. The crossing runs of doc/crossings.md were made on the earlier, bootstrapped multiplexer and were not rerun.
 

@@ -36,7 +36,7 @@ Each entry is a failure met while designing, with its cause and its fix, followe
 
 **What the multiplexer costs a conversion.** One convert run at ss_cold, +0.25 of full scale (`signoff sim`, one run at one corner), took 222 s of CPU with the first multiplexer (the same devices as now, with an 8/0.15 um switch) against 167 s without it (the same deck on e17de14, both on this machine at once with one other run). A 40 us profile of the same run with `rusage all` gave 2569 circuit equations against 1939 and 23 179 accepted time points against 22 449 (+3%), so the cost is in each time point: matrix load 56.6 s against 41.4 s and factoring 20.4 s against 14.9 s. The kit's MOSFET model gives each of the 112 new devices about five internal nodes. Run times below gives what was done about it.
 
-**The bootstraps set a fifth of every conversion's cost, and on a slower machine CI ran past its 120 minutes.** Cause: the eight bootstrapped switches and their ph1 gating were 112 of the 438 MOSFETs of a conversion, each with the kit's five internal nodes, and each boosted every ph1 in the selected channel, which put five more sequential edges after each ph1 edge. On a machine about four times slower a core, .ci/run took 120 min 41 s and the conversion to the first word stopped at its 25-minute limit (Run times). Fix: each channel and side is now one static low-Vt transmission gate (nfet_01v8_lvt 32/0.15 um, pfet_01v8_lvt 64/0.35 um), gated by NAND(sel, pdb) on VDDA, 40 devices in all. Low-Vt devices close the mid-rail dead zone of a standard-Vt gate at ss, -40 C and 1.62 V: a scratch operating-point run of the gate alone (one mismatch draw) gave 0.36 kOhm at 0.9 V and 0.10 kOhm at 1.3 V there, 0.20 kOhm at 0.9 V at ss and 85 C, 0.07 at tt and 0.04 at ff_hot. The first 20 us of a conversion at tt, 0 of full scale, sample 2 (a scratch copy of the sign-off deck with `rusage all`, int1 as its merged extraction and every other block as its schematic, both runs at once on this machine) took 141.2 s of CPU against 178.5 s with the bootstraps (-21%), with 2143 circuit equations against 2547, 50 058 Newton iterations against 52 739 and 9804 accepted time points against 10 163. `signoff sim signoff/hackle.toml crosstalk powerdown` on the new gate (int1 extracted, the multiplexer and the other blocks as schematics) gave mux_ron 0.27, 0.68 and 0.34 kOhm at ff_hot, ss_cold and tt (the largest at 0.9 V at ss_cold, against 0.44 kOhm with the bootstraps, at 1.3 V), crosstalk at most 1.0e-8 of full scale, and 0.019 uA in power-down at ff_hot, as before. The gate injects no charge and moves with no clock, so the channel's source now supplies only the sampled charge. Each pfet's n-well sits on VDDA, so an input above about 0.6 V while VDDA is off forward-biases it; the datasheet says so. The planted gating fault (tests/faults/mux_gate.patch) was rewritten for the new gate, with sel tied on at the NAND so that every channel is on while PD is low; in a patched copy, crosstalk at tt read 0.026 of full scale against its 0.001. The crossing runs of doc/crossings.md were made on the bootstrapped multiplexer and were not rerun.
+**The multiplexer left the named devices.** Cause: to cut CI's time, the bootstrapped switches were once replaced by static transmission gates, and since a standard-Vt gate has a dead zone around mid-rail at ss, -40 C and 1.62 V, low-Vt devices (nfet_01v8_lvt, pfet_01v8_lvt) were taken, outside the nfet_01v8, pfet_01v8 and cap_mim_m3_1 that the circuits are built of; no check compared the device types with that set, so nothing failed. Fix: the bootstrapped nfet_01v8 switches above are back, and tools/device_types.py, run by tests/test_device_types.py, lists the kit device types of every netlist in ip/ and fails on any other kit device and on any transistor or capacitor element but the estimated wire loads (cw_*).
 
 ## Bias
 
