@@ -19,14 +19,14 @@ hackle is a hard macro on SKY130 that digitises the slow diagnostic signals of a
 
 ## Results
 
-Every figure below comes from one whole sign-off run: .ci/run on a clean clone of bf2bd95 under /tmp/ci2/Clean_Clone, a folder whose path holds capital letters, with an empty HOME, made on 2026-12-27 (`make test`, which runs signoff/hackle.toml and signoff/hackle_int1.toml at once), whose verdict was SIGNOFF PASS for both. The commits after it change documents, plots, signoff/pending and one helper with which the model benches start the same block decks; a second clean-clone run, of 5e9408e under /tmp/ci3/Clean_Clone, gave every figure and every fault's catch the same, SIGNOFF PASS for both configurations. The first integrator, hackle_int1, is drawn. Every bench of signoff/hackle.toml that holds it simulates Magic's extraction of its layout with each device's fingers merged back into one instance (`m` and `mult`) by layout/merge_fingers.py, a netlist that `make merged` builds and that is never committed; signoff checks that it matches the schematic and holds at least half of Magic's capacitance. signoff/hackle_int1.toml simulates Magic's own netlist, one device a finger. Every other block, the input multiplexer among them, is still its schematic with estimated wire loads, and every conversion passes through the multiplexer: convert's channel follows its input (-0.5 on channel 0, 0 on channel 3, +0.5 on channel 1, +0.25 on channel 2), with the other channels at the opposite level. Each figure is the worst over the corners that the row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), with four fixed-seed mismatch samples for dc_transfer. doc/datasheet.md gives the corner of each figure and what the model carries.
+Every figure below comes from one whole sign-off run: .ci/run on a clean clone of 5eedf29 under /tmp/ci4/Clean_Clone, a folder whose path holds capital letters, with an empty HOME, made on 2026-12-27 (`make test`, which runs signoff/hackle.toml and signoff/hackle_int1.toml at once), whose verdict was SIGNOFF PASS for both. The commits after it change documents and signoff/pending, none of which changes what a check simulates or judges. Every figure is the same to the printed digit as in the earlier clean-clone run of 59fabe7, whose circuits and benches these are. The first integrator, hackle_int1, is drawn. Every bench of signoff/hackle.toml that holds it simulates Magic's extraction of its layout with each device's fingers merged back into one instance (`m` and `mult`) by layout/merge_fingers.py, a netlist that `make merged` builds and that is never committed; signoff checks that it matches the schematic and holds at least half of Magic's capacitance. signoff/hackle_int1.toml simulates Magic's own netlist, one device a finger. Every other block, the input multiplexer among them, is still its schematic with estimated wire loads, and every conversion passes through the multiplexer: convert's channel follows its input (-0.5 on channel 0, 0 on channel 3, +0.5 on channel 1, +0.25 on channel 2), with the other channels at the opposite level. Each figure is the worst over the corners that the row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), with four fixed-seed mismatch samples for dc_transfer. doc/datasheet.md gives the corner of each figure and what the model carries.
 
 | row | limit | worst figure | source | bench |
 |---|---|---|---|---|
-| function_tt, function: error at +0.25 of full scale, channel 2 | at most 0.02 of full scale | 0 (tt), 0.0024 (ss_cold) | extracted int1 | convert |
-| dc_transfer: error at -0.5, 0 and +0.5 (channels 0, 3 and 1), with mismatch | at most 0.02 of full scale | 0.0077 (ss_cold, 0, sample 1) | extracted int1 | convert |
+| function_tt, function: error at +0.25 of full scale, channel 2 | at most 0.02 of full scale | 0.0019 (tt), 0.0019 (tt and ss_cold) | extracted int1 | convert |
+| dc_transfer: error at -0.5, 0 and +0.5 (channels 0, 3 and 1), with mismatch | at most 0.02 of full scale | 0.0038 (ss_cold and ff_hot, +0.5, sample 2) | extracted int1 | convert |
 | wakeup: power-down release to VALID | at most 20 us | 19.53 us | extracted int1 | convert |
-| active_power: analog supply while converting, tt | at most 0.55 mW | 0.325 mW | extracted int1 | convert |
+| active_power: analog supply while converting, tt | at most 0.55 mW | 0.327 mW | extracted int1 | convert |
 | powerdown_current: analog supply in power-down, ff_hot | at most 1 uA | 0.019 uA | extracted int1 | powerdown |
 | int1_pm_dm, int1_pm_cm: first integrator, ph2 | at least 55 deg | 76.5, 77.9 deg | extracted int1 | int1_loop |
 | int1_pm_dm on the drawn cell alone (hackle_int1.toml) | at least 55 deg | 76.5 deg | extracted int1 | int1_loop |
@@ -42,22 +42,22 @@ Every figure below comes from one whole sign-off run: .ci/run on a clean clone o
 | sine_tone: largest in-band tone of that sine | at most -92 dBFS | -97.7 dBFS (tt) | model | model |
 | ripple_stretch, stretch: in-band tone for 20 mVpp 5 kHz on VDDA | at most -66 dBFS | -98.7 dBFS (ff_hot) | model | model |
 | model_agreement: DC transfer, model against transistors | at most 0.01 of full scale | 0.0038 (ss_cold, -0.5) | model, extracted int1 | agreement |
-| int1 budgets: margins, slew, noise, common mode at release, power, power-down current | 65 deg, 10.4 V/us at ss_cold, 10 uV, 5 mV at ss_cold, 0.35 mW, 0.1 uA | 76.5 deg, 12.5 V/us, 8.7 uV, -3.5 mV, 0.325 mW, 0.019 uA | extracted int1, model | int1_loop, model, int_step, convert, powerdown |
+| int1 budgets: margins, slew, noise, common mode at release, power, power-down current | 65 deg, 10.4 V/us at ss_cold, 10 uV, 5 mV at ss_cold, 0.35 mW, 0.1 uA | 76.5 deg, 12.5 V/us, 8.7 uV, -3.5 mV, 0.327 mW, 0.019 uA | extracted int1, model | int1_loop, model, int_step, convert, powerdown |
 | word_sndr, word_sndr_256: words of that sine through the RTL decimator, R = 128 and 256 | at least 72 dB | 85.9, 90.0 dB | model and RTL | model |
 | word_gain: word SNDR at R = 128 less the bitstream's | at least 0 dB | 2.8 dB (ss_cold) | model and RTL | model |
-| word_tt, word_tt_exact, word_tt_channel: first word after PD release, +0.25, tt | within 0.02; exactly the sinc3 of its bits; channel 2 | -0.0006 (word 8171); 0; 2 | extracted int1, RTL co-simulated | convert |
-| crosstalk: a 0.5 full-scale step on an unselected channel, change of the selected channel's sampled value | at most 0.001 of full scale | 1.0e-8 (ff_hot) | extracted int1, schematic multiplexer | crosstalk |
-| mux_ron: multiplexer switch and int1's switch in series, fully on, 0.5 to 1.3 V | at most 1 kohm | 0.683 kohm (ss_cold, 0.9 V); the 13 crossings of doc/crossings.md were run on the earlier, bootstrapped multiplexer and not rerun | extracted int1, schematic multiplexer | crosstalk |
-| channel_change, channel_change_us: -0.5 on channel 0, SEL to channel 1 at +0.5 mid-conversion | at most 0.02 of full scale; at most 20.32 us | 0.0029 (ss_cold); 19.73 us | extracted int1, RTL co-simulated | scan |
+| word_tt, word_tt_exact, word_tt_channel: first word after PD release, +0.25, tt | within 0.02; exactly the sinc3 of its bits; channel 2 | -0.0020 (word 8127); 0; 2 | extracted int1, RTL co-simulated | convert |
+| crosstalk: a 0.5 full-scale step on an unselected channel, change of the selected channel's sampled value | at most 0.001 of full scale | 1.8e-8 (ff_hot) | extracted int1, schematic multiplexer | crosstalk |
+| mux_ron: multiplexer switch and int1's switch in series, fully on, 0.5 to 1.3 V | at most 1 kohm | 0.442 kohm (ss_cold, 1.3 V); 0.896 kohm over the 13 crossings (doc/crossings.md) | extracted int1, schematic multiplexer | crosstalk |
+| channel_change, channel_change_us: -0.5 on channel 0, SEL to channel 1 at +0.5 mid-conversion | at most 0.02 of full scale; at most 20.32 us | 0.0024 (tt and ss_cold); 19.73 us | extracted int1, RTL co-simulated | scan |
 | logic_bench, logic_reset: hackle_digital's bench around the model, reset test | 0 | 0 of 216890 checks, 0 of 140 outputs | logic simulation in Icarus | logic |
 | flow_violations, flow_setup_slack, flow_hold_slack: routed hackle_digital | 0, at least 0 ns | 0, 155.86 ns, 0.220 ns | OpenROAD flow, slow and fast with 5% derate | flow |
 | digital_area, digital_power: hackle_digital's die and VDDD power at typical | at most 0.04 mm2, 50 uW | 0.0324 mm2, 18.6 uW | OpenROAD flow | flow |
 
-signoff's table labels the rows of the models configuration "met on the schematic" even where a bench holds the drawn cell. The run folders show that hackle_int1 is the merged extraction in every bench of that configuration. In hackle_int1.toml, DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass. All seven planted faults are caught: mim_unit fails LVS, bias_startup_dead fails bias_startup, dh_even_chain fails single_threshold, reset_count fails logic_bench (457 failures), dec_width (decimator registers sized for R = 128 only) fails logic_bench through its R = 256 words (44 failures), dh_delay_cap (a DH delay capacitor about ten times too large) fails sndr at ss_cold (66.3 dB), and mux_gate (the multiplexer's gating ignoring sel, so that every channel's gate is on while PD is low) fails crosstalk at every corner (0.018 to 0.074 of full scale).
+signoff's table labels the rows of the models configuration "met on the schematic" even where a bench holds the drawn cell. The run folders show that hackle_int1 is the merged extraction in every bench of that configuration. In hackle_int1.toml, DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass. All seven planted faults are caught: mim_unit fails LVS, bias_startup_dead fails bias_startup, dh_even_chain fails single_threshold, reset_count fails logic_bench (457 failures), dec_width (decimator registers sized for R = 128 only) fails logic_bench through its R = 256 words (44 failures), dh_delay_cap (a DH delay capacitor about ten times too large) fails sndr at ss_cold (66.3 dB), and mux_gate (the multiplexer's gating ignoring sel, so that every channel's bootstrap runs on ph1) fails crosstalk at every corner (0.024 to 0.027 of full scale).
 
 ### The first integrator redesigned for margin
 
-OTA1 now runs each fold branch at 25 uA, about 2.5 times its former current, with long sinks and tops for 1/f noise, a 250/2 input pair, and half of its tail on the CMFB control node, so that the CMFB adds no differential noise. The second integrator's bias mirrors are twice as long. Before is commit 6e2c5b5, run in a copy of that tree with `signoff sim` of the model (with its sine's tone printed as now), int1_loop and int_step benches at each corner, on its merged extraction, and the power and power-down figures of the clean-clone run of 3b645d8, whose circuits are the same. After is the clean-clone run of 8014d68, before the clock generator lost two drivers that reached no device; in the run above every figure of this table is the same except active power, 0.325 mW. doc/notes.md (Integrators) gives the design and the .noise contributions of each device.
+OTA1 now runs each fold branch at 25 uA, about 2.5 times its former current, with long sinks and tops for 1/f noise, a 250/2 input pair, and half of its tail on the CMFB control node, so that the CMFB adds no differential noise. The second integrator's bias mirrors are twice as long. Before is commit 6e2c5b5, run in a copy of that tree with `signoff sim` of the model (with its sine's tone printed as now), int1_loop and int_step benches at each corner, on its merged extraction, and the power and power-down figures of the clean-clone run of 3b645d8, whose circuits are the same. After is the clean-clone run of 8014d68, before the clock generator lost two drivers that reached no device; in the run above every figure of this table is the same except active power, 0.327 mW. doc/notes.md (Integrators) gives the design and the .noise contributions of each device.
 
 | figure | corner | before | after |
 |---|---|---|---|
@@ -81,22 +81,22 @@ Only hackle_int1 is drawn. The second integrator, the quantizer, the bias, the c
 
 ### CI time
 
-.ci/run on a clean clone with an empty HOME, on 8 CPUs with nothing else running, on a machine about four times slower a core than the one of the earlier runs, before (c2154f7, under /tmp/Clean_Clone) and after (bf2bd95, under /tmp/ci2/Clean_Clone) the multiplexer's static gates. Before, the conversion at tt to the first word stopped at its bench's 25-minute time-out, and hackle.toml ended in SIGNOFF FAIL on the eight rows that read that run, with every other row met and every fault caught. After, both configurations ended in SIGNOFF PASS with every planted fault caught. Three things changed: the multiplexer's static gates take about a fifth off each conversion (doc/notes.md, Input multiplexer); the model bench and the agreement bench run their block decks at once, which shortens the faults' tail, with the same figures; and the bench time-outs are set for a machine about five times slower a core. Run-minutes are each run's wall time from its deck to its last file, eight runs at a time. On this machine CI stays inside its 120 minutes and over the 175 CPU-minutes that it aims at; the earlier machine ran the bootstrapped multiplexer's CI in 29 min 33 s and 194.7 CPU-minutes (59fabe7, Run_D). doc/notes.md (Run times) records these runs, and signoff/pending says so (ci_time).
+.ci/run on a clean clone with an empty HOME, on 8 CPUs with nothing else running, on a machine about four times slower a core than the one where the same circuits took 29 min 33 s and 194.7 CPU-minutes (59fabe7, Run_D), before (c2154f7, under /tmp/Clean_Clone) and after (5eedf29, under /tmp/ci4/Clean_Clone) the model and agreement benches started their block decks at once and the bench time-outs were set for a machine about five times slower a core. The circuits and benches of the two runs are the same. Before, the conversion at tt to the first word stopped at its bench's 25-minute time-out, and hackle.toml ended in SIGNOFF FAIL on the eight rows that read that run, with every other row met and every fault caught. After, both configurations ended in SIGNOFF PASS with every planted fault caught. The machine was faster on the day of the second run: bounce, which did not change, took 22.2 run-minutes against 26.4. Run-minutes are each run's wall time from its deck to its last file, eight runs at a time. On this machine CI stays inside its 120 minutes and over the 175 CPU-minutes that it aims at, and over the 220 that would keep a 2-core machine of this speed inside 120 minutes. doc/notes.md (Run times) records these runs, and signoff/pending says so (ci_time).
 
 | | before | after |
 |---|---|---|
-| .ci/run, wall | 120 min 41 s | 98 min 45 s |
-| .ci/run, user and system CPU time | 838.2 CPU-minutes | 704.6 CPU-minutes |
-| spec step of hackle.toml / its faults | 6444 / 683 s | 5360 / 521 s |
-| convert: 39 runs, run-minutes, longest run | 522.8, with the run to the first word stopped at 25 minutes | 458.1, 1762 s (tt, +0.25, to the first word) |
-| agreement: 9 runs | 139.2, 1006 s | 108.1, 826 s |
-| scan: 3 runs | 45.1, 931 s | 40.1, 820 s |
-| bounce: 3 runs | 26.4, 758 s | 31.2, 911 s |
-| model: 3 runs | 21.3, 448 s | 17.5, 361 s |
-| int_step: 1 run | 7.6, 457 s | 8.4, 503 s |
-| crosstalk: 3 runs | 7.3, 160 s | 4.4, 93 s |
-| flow, clkgen, powerdown, loops, bias_startup, logic: 15 runs | 17.1, 811 s (flow) | 18.5, 859 s (flow) |
-| every run of the spec step | 786.9 | 686.4 |
+| .ci/run, wall | 120 min 41 s | 73 min 19 s |
+| .ci/run, user and system CPU time | 838.2 CPU-minutes | 533.0 CPU-minutes |
+| spec step of hackle.toml / its faults | 6444 / 683 s | 4011 / 344 s |
+| convert: 39 runs, run-minutes, longest run | 522.8, with the run to the first word stopped at 25 minutes | 333.6, 1270 s (tt, +0.25, to the first word) |
+| agreement: 9 runs | 139.2, 1006 s | 89.2, 666 s |
+| scan: 3 runs | 45.1, 931 s | 30.1, 614 s |
+| bounce: 3 runs | 26.4, 758 s | 22.2, 593 s |
+| model: 3 runs | 21.3, 448 s | 14.5, 294 s |
+| int_step: 1 run | 7.6, 457 s | 5.0, 299 s |
+| crosstalk: 3 runs | 7.3, 160 s | 3.4, 80 s |
+| flow, clkgen, powerdown, loops, bias_startup, logic: 15 runs | 17.1, 811 s (flow) | 13.6, 592 s (flow) |
+| every run of the spec step | 786.9 | 511.6 |
 
 ## Use
 
@@ -120,7 +120,7 @@ Other targets: `make merged` (the merged netlist of hackle_int1 that the benches
 | tb/ | hackle_digital's self-checking bench around the model and its reset test |
 | flow/ | hackle_digital through the stock OpenROAD flow on sky130_fd_sc_hd, with its area, power and leakage |
 | benches/ | ngspice decks, and the count script of the bounce bench |
-| tools/ | the mean-code, SNDR and sinc3-word scripts, the count of trigger decisions inside a lock window, the decimator's response from its RTL, and the datasheet plots |
+| tools/ | the mean-code, SNDR and sinc3-word scripts, the count of trigger decisions inside a lock window, the decimator's response from its RTL, the datasheet plots, and the list of kit device types in ip/ (tools/device_types.py, run by pytest, which fails on any device but nfet_01v8, pfet_01v8, cap_mim_m3_1 and the kit's resistors) |
 | crossings/ | configurations and scripts of the crossing, mismatch and bounce-margin records, run outside CI |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |

@@ -98,7 +98,7 @@ A scan of the four channels takes 1732 clocks (677 us) at R = 128 and 3268 clock
 
 ip/hackle_mux.spice puts one bootstrapped NMOS switch on each side of each channel, of the kind that the first integrator samples with, in series with the first integrator's own bootstrapped input switch. Each is twice int1's (16/0.15 um with a 300 fF bootstrap capacitor), because int1's own switch, on its extraction, takes up to 0.81 kohm of the pair's 1 kohm budget at the coldest, slowest crossing. Inside the multiplexer, each channel's sel is gated with ph1 and with the bias block's inverted power-down by a NAND on VDDA whose PMOS are long for leakage. Only the selected channel's bootstrap runs on ph1. The others hold their switch gate at VSSA and their bootstrap capacitor charged, so an unselected switch sits at a gate-source voltage of -0.5 V or less for any input from VREFN to VREFP, and PD holds every channel off. The charge on Cs1 is set where the first integrator's top plate opens at ph1e, while both switches in series still hold the bottom plate on the source, so the multiplexer's own charge injection at the end of ph1 does not reach Cs1, and channel 3 samples VCM through the same kind of switch as the others. The switch pair's on-resistance, the crosstalk, the offset between channels and the channel change are under Performance.
 
-A channel's source must recharge Cs1 (1 pF a side) in each ph1 from the reference that the last bit chose. In the crosstalk run at tt of the sign-off run under Performance (int1 extracted, the multiplexer as schematic), with the bits alternating, a source gave at most 0.54 pC a clock at 0.9 V, 1.03 pC at 1.3 V and 0.88 pC at 0.5 V, and 0.17 uA on average at 0.9 V, where the sampled charge cancels over two clocks (0.12 to 0.26 uA over the three corners). In a conversion the bits follow the input, so the sampled charge averages to zero at any input. With the sign-off benches' source impedance, 1 kohm with 5 pF to ground, Cs1's bottom plate comes within 1 mV of the pin 13 ns into ph1 after a 0.4 V step and 20 ns after a 0.8 V step at tt, and 25 and 27 ns at ss_cold (same run), against a ph1 of 190 ns. The crossing runs of doc/crossings.md were made on the earlier, bootstrapped multiplexer and were not rerun.
+A channel's source must recharge Cs1 (1 pF a side) in each ph1 from the reference that the last bit chose, and lift the switch's bootstrap capacitor onto the input. In the crosstalk run at tt of the sign-off run under Performance (int1 extracted, the multiplexer as schematic), with the bits alternating, a source gave at most 0.66 pC a clock at 0.9 V, 1.19 pC at 1.3 V and 0.85 pC at 0.5 V, and 0.43 uA on average at 0.9 V, where the sampled charge cancels over two clocks and what is left is the bootstrap's. In a conversion the bits follow the input, so the sampled charge averages to zero at any input and the mean current is about the bootstrap's: 0.39 to 0.58 uA at 0.9 V over the three corners, rising with the input voltage. With the sign-off benches' source impedance, 1 kohm with 5 pF to ground, Cs1's bottom plate comes within 1 mV of the pin 14 ns into ph1 after a 0.4 V step and 19 ns after a 0.8 V step at tt (same run), and 30 ns at the slowest crossing (doc/crossings.md), against a ph1 of 190 ns.
 
 ### Power-down
 
@@ -114,15 +114,15 @@ The digital part draws VDDD leakage in power-down, plus the switching of the seq
 
 ## Performance
 
-Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signoff run signoff/hackle_int1.toml` beside it), made on 2026-12-27 by .ci/run on a clean clone of bf2bd95 (under /tmp/ci2/Clean_Clone) with an empty HOME. Its verdict was SIGNOFF PASS for both configurations. Later commits changed documents, plots, signoff/pending and one helper with which the model benches start the same block decks; a second clean-clone run, of 5e9408e, gave every figure the same, with SIGNOFF PASS for both configurations. A row's worst figure is over the corners it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The source column says what was simulated: "extracted" where the bench holds hackle_int1 as Magic's extraction of its layout, with each device's fingers merged back into one instance by layout/merge_fingers.py, and the other blocks, the input multiplexer among them, as schematics with estimated wire loads, "schematic" where no drawn block is in the bench, and "model" where the figure comes from the real-number model with parameters from transistor runs at the same corner. signoff's own table says "met on the schematic" for every row of this configuration, including those whose benches hold the extracted int1.
+Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signoff run signoff/hackle_int1.toml` beside it), made on 2026-12-27 by .ci/run on a clean clone of 5eedf29 (under /tmp/ci4/Clean_Clone) with an empty HOME. Its verdict was SIGNOFF PASS for both configurations. Later commits changed documents and signoff/pending, none of which changes what a check simulates or judges. Every figure is the same to the printed digit as in the earlier clean-clone run of 59fabe7, whose circuits and benches these are. A row's worst figure is over the corners it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The source column says what was simulated: "extracted" where the bench holds hackle_int1 as Magic's extraction of its layout, with each device's fingers merged back into one instance by layout/merge_fingers.py, and the other blocks, the input multiplexer among them, as schematics with estimated wire loads, "schematic" where no drawn block is in the bench, and "model" where the figure comes from the real-number model with parameters from transistor runs at the same corner. signoff's own table says "met on the schematic" for every row of this configuration, including those whose benches hold the extracted int1.
 
 | row | limit | worst figure | at | source | bench |
 |---|---|---|---|---|---|
-| function_tt: error at +0.25 of full scale on channel 2, tt | at most 0.02 of full scale | 0 | tt | extracted | convert |
-| function: error at +0.25 of full scale on channel 2 | at most 0.02 of full scale | 0.0024 | ss_cold | extracted | convert |
-| dc_transfer: error at -0.5, 0, +0.5 on channels 0, 3 and 1, four mismatch samples | at most 0.02 of full scale | 0.0077 | ss_cold, 0, sample 1 | extracted | convert |
+| function_tt: error at +0.25 of full scale on channel 2, tt | at most 0.02 of full scale | 0.0019 | tt | extracted | convert |
+| function: error at +0.25 of full scale on channel 2 | at most 0.02 of full scale | 0.0019 | tt, ss_cold | extracted | convert |
+| dc_transfer: error at -0.5, 0, +0.5 on channels 0, 3 and 1, four mismatch samples | at most 0.02 of full scale | 0.0038 | ss_cold and ff_hot, +0.5, sample 2 | extracted | convert |
 | wakeup: PD release to VALID | at most 20 us | 19.53 us | tt | extracted | convert |
-| active_power | at most 0.55 mW | 0.325 mW | tt | extracted | convert |
+| active_power | at most 0.55 mW | 0.327 mW | tt | extracted | convert |
 | powerdown_current | at most 1 uA | 0.019 uA | ff_hot | extracted | powerdown |
 | int1_pm_dm, int1_pm_cm: first integrator, ph2 | at least 55 deg | 76.5, 77.9 deg | ff_hot, ss_cold | extracted | int1_loop |
 | int2_pm_dm, int2_pm_cm: second integrator, ph2 | at least 45 deg | 88.2, 86.4 deg | ff_hot, ss_cold | schematic | int2_loop |
@@ -143,15 +143,15 @@ Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signo
 | int1_slew: OTA1 return slew, largest step | at least 10.4 V/us | 12.5 V/us | ss_cold | extracted | model (model_step) |
 | int1_noise: OTA1 in-band noise, referred to its input | at most 10 uV | 8.7 uV | ff_hot | extracted, estimate from .noise | model (model_noise) |
 | int1_cm_release: int1 output common mode at reset release | within 5 mV of VCM | -3.5 mV | ss_cold | extracted | int_step |
-| power_budget, powerdown_budget | at most 0.35 mW, 0.1 uA | 0.325 mW, 0.019 uA | tt, ff_hot | extracted | convert, powerdown |
+| power_budget, powerdown_budget | at most 0.35 mW, 0.1 uA | 0.327 mW, 0.019 uA | tt, ff_hot | extracted | convert, powerdown |
 | word_sndr, word_sndr_256: words of that sine through the RTL decimator, R = 128 and 256 | at least 72 dB | 85.9, 90.0 dB | ff_hot, tt | model and RTL | model |
 | word_gain: word SNDR at R = 128 less the bitstream's | at least 0 dB | 2.8 dB | ss_cold | model and RTL | model |
-| word_tt: first word after PD release, +0.25 of full scale | within 0.02 of full scale | -0.0006 (word 8171) | tt | extracted, RTL co-simulated | convert |
+| word_tt: first word after PD release, +0.25 of full scale | within 0.02 of full scale | -0.0020 (word 8127) | tt | extracted, RTL co-simulated | convert |
 | word_tt_exact: that word less the sinc3 of the run's own bits | exactly 0 | 0 | tt | extracted, tools/sinc3.py | convert |
 | word_tt_channel: its CH, SEL held at 2 through PD | 2 | 2 | tt | extracted, RTL co-simulated | convert |
-| crosstalk: a 0.5 full-scale step on an unselected channel, change of the selected channel's sampled value on Cs1 | at most 0.001 of full scale | 1.0e-8 | ff_hot | extracted, multiplexer schematic | crosstalk |
-| mux_ron: multiplexer switch and int1's switch in series, both fully on, largest of 0.5, 0.9 and 1.3 V | at most 1 kohm | 0.683 kohm | ss_cold, 0.9 V | extracted, multiplexer schematic | crosstalk |
-| channel_change: -0.5 on channel 0, SEL to channel 1 at +0.5 mid-conversion, 128 bits after the new VALID | at most 0.02 of full scale | 0.0029 | ss_cold | extracted, RTL co-simulated | scan |
+| crosstalk: a 0.5 full-scale step on an unselected channel, change of the selected channel's sampled value on Cs1 | at most 0.001 of full scale | 1.8e-8 | ff_hot | extracted, multiplexer schematic | crosstalk |
+| mux_ron: multiplexer switch and int1's switch in series, both fully on, largest of 0.5, 0.9 and 1.3 V | at most 1 kohm | 0.442 kohm | ss_cold, 1.3 V | extracted, multiplexer schematic | crosstalk |
+| channel_change: -0.5 on channel 0, SEL to channel 1 at +0.5 mid-conversion, 128 bits after the new VALID | at most 0.02 of full scale | 0.0024 | tt, ss_cold | extracted, RTL co-simulated | scan |
 | channel_change_us: SEL edge to the new VALID | at most 20.32 us | 19.73 us | every corner | extracted, RTL co-simulated | scan |
 | logic_bench: hackle_digital's bench around the model | 0 failures | 0 of 216890 checks | | logic simulation | logic |
 | logic_reset: outputs unknown after PD | 0 | 0 of 140 | | logic simulation | logic |
@@ -160,23 +160,23 @@ Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signo
 | digital_area: die of the routed hackle_digital | at most 0.04 mm2 | 0.0324 mm2 | | OpenROAD flow | flow |
 | digital_power: VDDD power while converting | at most 50 uW | 18.6 uW | typical library | OpenROAD flow, report_power with SPEF | flow |
 
-The model's SNDR is 83.0 dB at tt and 83.7 dB at ss_cold. The planted faults were all caught in the same run: a dead start-up device fails bias_startup, an even DH chain fails single_threshold, a reset count of 15 fails logic_bench, a decimator whose registers are sized for R = 128 only fails logic_bench through its R = 256 words, and a DH delay capacitor of 708 fF in place of 74 fF stretches the window to about 1.13 us at ss_cold and fails sndr there (66.3 dB), while the other two corners still pass (up to 76.2 dB), and a multiplexer whose gating ignores sel, so that every channel's gate is on while PD is low, fails crosstalk at every corner (0.018 to 0.074 of full scale). In signoff/hackle_int1.toml the drawn cell passes the kit's KLayout DRC deck, Magic's full rules and LVS, and a Ci1 unit left out fails LVS.
+The model's SNDR is 83.0 dB at tt and 83.7 dB at ss_cold. The planted faults were all caught in the same run: a dead start-up device fails bias_startup, an even DH chain fails single_threshold, a reset count of 15 fails logic_bench, a decimator whose registers are sized for R = 128 only fails logic_bench through its R = 256 words, and a DH delay capacitor of 708 fF in place of 74 fF stretches the window to about 1.13 us at ss_cold and fails sndr there (66.3 dB), while the other two corners still pass (up to 76.2 dB), and a multiplexer whose gating ignores sel, so that every channel's bootstrap runs on ph1, fails crosstalk at every corner (0.024 to 0.027 of full scale). In signoff/hackle_int1.toml the drawn cell passes the kit's KLayout DRC deck, Magic's full rules and LVS, and a Ci1 unit left out fails LVS.
 
 ### Input multiplexer and channel change
 
-From the crosstalk and scan runs of the sign-off run above (int1 extracted, the multiplexer and the other blocks as schematics, the sequencer co-simulated in scan). The last column is the crossing run of doc/crossings.md (int1 as Magic's own extraction, 13 corners), made on the earlier, bootstrapped multiplexer and not rerun on the present one.
+From the crosstalk and scan runs of the sign-off run above (int1 extracted, the multiplexer and the other blocks as schematics, the sequencer co-simulated in scan), and for the on-resistance also from the crossing run of doc/crossings.md (int1 as Magic's own extraction, 13 corners).
 
 | figure | tt | ss_cold | ff_hot | over the 13 crossings |
 |---|---|---|---|---|
-| on-resistance, multiplexer and int1 switches in series, both fully on, at 0.5 / 0.9 / 1.3 V | 0.19 / 0.27 / 0.34 kohm | 0.23 / 0.68 / 0.50 kohm | 0.17 / 0.20 / 0.27 kohm | bootstrapped: 0.135 to 0.896 kohm (largest at ss, -40 C, 1.62 V, low R and C, 1.3 V) |
-| bottom plate within 1 mV of the pin after a 0.4 V / 0.8 V step | 13 / 20 ns | 25 / 27 ns | 10 / 16 ns | bootstrapped: up to 30 ns after 0.8 V |
-| crosstalk: change of the selected channel's sampled value for a 0.5 full-scale step on an unselected one | 1.2e-9 | 1.1e-9 | 1.0e-8 of full scale | bootstrapped: up to 1.2e-8 |
-| offset of channels 0, 1, 2 against channel 3, all at 0 | -1.4e-7, -1.5e-7, -1.3e-7 | -1.6e-7, -1.8e-7, -1.5e-7 | -2.0e-7, -1.8e-7, -2.0e-7 of full scale | |
-| channel 3's own sampled value (both sides at VCM) | 8.3e-7 | 7.2e-7 | 9.9e-7 of full scale | |
+| on-resistance, multiplexer and int1 switches in series, both fully on, at 0.5 / 0.9 / 1.3 V | 0.21 / 0.25 / 0.28 kohm | 0.25 / 0.33 / 0.44 kohm | 0.19 / 0.21 / 0.24 kohm | 0.135 to 0.896 kohm (largest at ss, -40 C, 1.62 V, low R and C, 1.3 V) |
+| bottom plate within 1 mV of the pin after a 0.4 V / 0.8 V step | 14 / 19 ns | 19 / 26 ns | 11 / 16 ns | up to 30 ns after 0.8 V |
+| crosstalk: change of the selected channel's sampled value for a 0.5 full-scale step on an unselected one | 1.2e-9 | 9.6e-10 | 1.8e-8 of full scale | up to 1.2e-8 |
+| offset of channels 0, 1, 2 against channel 3, all at 0 | -1.3e-7, -1.3e-7, -1.2e-7 | -1.2e-7, -1.3e-7, -1.1e-7 | -1.5e-7, -1.3e-7, -1.2e-7 of full scale | |
+| channel 3's own sampled value (both sides at VCM) | 8.5e-7 | 7.0e-7 | 1.0e-6 of full scale | |
 | channel change: SEL edge to the new VALID | 19.73 us | 19.73 us | 19.73 us | |
-| channel change: error of the 128 bits after it, +0.5 on channel 1 after -0.5 on channel 0 | 0.0014 | 0.0029 | 0.0010 of full scale | |
+| channel change: error of the 128 bits after it, +0.5 on channel 1 after -0.5 on channel 0 | 0.0024 | 0.0024 | 0.0010 of full scale | |
 
-The sampled value is the differential charge on Cs1 over Cs1 where int1's top plate opens, in full scale, so the crosstalk and the offsets are those of the sampling alone, before int1's own offset, which channel 3's words measure. The offsets were also run with mismatch at tt on the earlier, bootstrapped multiplexer (eight fixed-seed samples in `signoff sim signoff/hackle.toml crosstalk --corner tt --samples 8`, of 8014d68, outside the sign-off run): they stayed between -1.6e-7 and -1.0e-7 of full scale, sigma 2e-8 or less, with the crosstalk at most 1.6e-9. That spread was not rerun on the present gates, which inject no charge at all. In the scan run, sel moves 1.37 us (3.5 clocks) after the SEL edge, with int_rst high, and VALID falls 0.98 us after the edge. The new VALID comes 50.5 clocks after the SEL edge at every corner, inside the 52 clocks of the row.
+The sampled value is the differential charge on Cs1 over Cs1 where int1's top plate opens, in full scale, so the crosstalk and the offsets are those of the sampling alone, before int1's own offset, which channel 3's words measure. The offsets were also run with mismatch at tt (eight fixed-seed samples in `signoff sim signoff/hackle.toml crosstalk --corner tt --samples 8`, of 8014d68, outside the sign-off run): they stayed between -1.6e-7 and -1.0e-7 of full scale, sigma 2e-8 or less, with the crosstalk at most 1.6e-9 and the on-resistance at 1.3 V from 0.279 to 0.288 kohm, because the switches' charge injection at the end of ph1 does not reach Cs1. In the scan run, sel moves 1.37 us (3.5 clocks) after the SEL edge, with int_rst high, and VALID falls 0.98 us after the edge. The new VALID comes 50.5 clocks after the SEL edge at every corner, inside the 52 clocks of the row.
 
 ### Words and the digital block
 
@@ -188,7 +188,7 @@ The figures below come from the model bench of the sign-off run above, at each c
 | ss_cold | 83.7 dB | 86.5 dB | 90.7 dB | +2.8 dB |
 | ff_hot | 82.1 dB | 85.9 dB | 90.2 dB | +3.8 dB |
 
-In the convert run at tt and +0.25 of full scale of the same sign-off run (extracted int1, the other blocks as schematics, hackle_digital co-simulated), the first word after PD release came 169.53 us after the release, as 8171 (0.2494 of full scale), on channel 2 with OVR low, and equal to tools/sinc3.py's word of the 384 bits that the same run put on DATA.
+In the convert run at tt and +0.25 of full scale of the same sign-off run (extracted int1, the other blocks as schematics, hackle_digital co-simulated), the first word after PD release came 169.53 us after the release, as 8127 (0.2480 of full scale), on channel 2 with OVR low, and equal to tools/sinc3.py's word of the 384 bits that the same run put on DATA.
 
 The flow builds hackle_digital (the sequencer and the decimator, 209 flip-flops and one sky130_fd_sc_hd__dlclkp_1) on sky130_fd_sc_hd. Its figures come from the flow's own reports in the flow run of the same sign-off run.
 
@@ -206,7 +206,7 @@ Only hackle_int1 is drawn. The crossings that the specification's ranges allow a
 
 ### The first integrator before and after its redesign
 
-The first integrator was redesigned for margin at the cold corner and for noise (doc/notes.md, Integrators). Before is commit 6e2c5b5 on its merged extraction, from `signoff sim` runs of the model, int1_loop and int_step benches at each corner in a copy of that tree, with the power and power-down figures of the clean-clone run of 3b645d8, whose circuits are the same. After is the clean-clone run of 8014d68, before the clock generator lost two drivers that reached no device; in the sign-off run above every figure of this table is the same except active power, 0.325 mW. The noise is an estimate from .noise.
+The first integrator was redesigned for margin at the cold corner and for noise (doc/notes.md, Integrators). Before is commit 6e2c5b5 on its merged extraction, from `signoff sim` runs of the model, int1_loop and int_step benches at each corner in a copy of that tree, with the power and power-down figures of the clean-clone run of 3b645d8, whose circuits are the same. After is the clean-clone run of 8014d68, before the clock generator lost two drivers that reached no device; in the sign-off run above every figure of this table is the same except active power, 0.327 mW. The noise is an estimate from .noise.
 
 | figure | corner | before | after |
 |---|---|---|---|

@@ -375,11 +375,9 @@ Against the reference, 1e-3 errs by -0.0024 to +0.0024 of full scale and by noth
 
 Run_B (fed9f3c, reltol 2e-3), made before the restart like the baseline, took 40 min 35 s and 262.1 CPU-minutes. A second clean-clone run, of d54296d (documents, plots and signoff/pending changed), gave every figure of Run_D to the digit in 29 min 50 s and 196.6 CPU-minutes (make test 1790 s: spec step 1499 s, faults 270 s), under /tmp/ci/Run_E. A third, of 6d920f7 (signoff/pending lists the parts not built yet; documents), cloned to /tmp/Clean_Clone with ../shared beside it and an empty HOME, gave every figure of Run_D to the digit in 29 min 12 s and 191.4 CPU-minutes of user and system time (11 428 s and 56 s; make test 1751 s: spec step 1462 s, faults 268 s), SIGNOFF PASS for both configurations and all seven faults caught. All three stay under the 220 CPU-minutes that keep a 2-core machine inside CI's 120 minutes, and over the 175 that ci_time holds. The 30 minutes are met in Run_D and the 175 CPU-minutes are not. ci_time stays in signoff/pending with Run_D's figures after the three attempts above. The lever left is the multiplexer's share of each conversion: a shared bootstrap a side would take out about half of its 112 devices, about a tenth of a conversion by the diagnostic above, and waits, with ci_time, until the specification is built.
 
-**A clean-clone run on a slower machine.** .ci/run on a clean clone of c2154f7 (documents only changed since 6d920f7) under /tmp/Clean_Clone, with ../shared beside it, an empty HOME and 8 CPUs with nothing else running, took 120 min 41 s and 838.2 CPU-minutes of user and system time (49 972 s and 317 s) and ended in SIGNOFF FAIL for hackle.toml: the convert run at tt and +0.25 of full scale, which goes on to the first word, had not finished at its bench's 25-minute limit, so function_tt, function, wakeup, active_power, power_budget, word_tt, word_tt_exact and word_tt_channel gave no value there. The other 42 spec items and all six faults of hackle.toml passed, and hackle_int1.toml ended in SIGNOFF PASS. Every bench ran 3.2 to 4.4 times as long as in Run_D, by the run folders' times: convert 522.8 run-minutes against 118.5 (with the run that was stopped counted to its last file), scan 45.1 against 11.5, bounce 26.4 against 8.2, int_step 7.6 against 2.2 and crosstalk 7.3 against 1.7. None of those benches or their netlists changed after 6d920f7, and each ngspice run had a CPU to itself: its CPU time kept pace with its wall time, as `ps` showed during the run. This machine is therefore about four times slower for each core than the one behind the figures above. At this speed, CI would be over its 120 minutes even with longer time-outs, so no time-out was raised and no row was put on the pending list. The figures of the README and the datasheet stay those of the sign-off run of 59fabe7.
+**A clean-clone run on a slower machine.** .ci/run on a clean clone of c2154f7 (documents only changed since 6d920f7) under /tmp/Clean_Clone, with ../shared beside it, an empty HOME and 8 CPUs with nothing else running, took 120 min 41 s and 838.2 CPU-minutes of user and system time (49 972 s and 317 s) and ended in SIGNOFF FAIL for hackle.toml: the convert run at tt and +0.25 of full scale, which goes on to the first word, had not finished at its bench's 25-minute limit, so function_tt, function, wakeup, active_power, power_budget, word_tt, word_tt_exact and word_tt_channel gave no value there. The other 42 spec items and all six faults of hackle.toml passed, and hackle_int1.toml ended in SIGNOFF PASS. Every bench ran 3.2 to 4.4 times as long as in Run_D, by the run folders' times: convert 522.8 run-minutes against 118.5 (with the run that was stopped counted to its last file), scan 45.1 against 11.5, bounce 26.4 against 8.2, int_step 7.6 against 2.2 and crosstalk 7.3 against 1.7. None of those benches or their netlists changed after 6d920f7, and each ngspice run had a CPU to itself: its CPU time kept pace with its wall time, as `ps` showed during the run. This machine is therefore about four times slower for each core than the one behind the figures above. What was done about it is in the paragraph below.
 
-**CI with static multiplexer gates on the slower machine.** .ci/run on a clean clone of bf2bd95 under /tmp/ci2/Clean_Clone, with ../shared beside it, an empty HOME and 8 CPUs with nothing else running, on the machine of the run above (a lone `signoff sim signoff/hackle.toml powerdown --corner tt` took 53 s there that day), took 98 min 45 s and 704.6 CPU-minutes of user and system time (41 980 s and 298 s; make test 5923 s: spec step of hackle.toml 5360 s, its faults 521 s) and ended in SIGNOFF PASS for both configurations, with all seven faults caught. Against the run of c2154f7 above: the multiplexer's static gates (Input multiplexer) took convert from 522.8 to 458.1 run-minutes with the run to the first word now whole (1762 s, where the 25-minute limit had stopped it), agreement from 139.2 to 108.1 and scan from 45.1 to 40.1; the model bench's block runs at once, with the coupling's two supply steps side by side, took the faults from 683 s to 521 s (dh_delay_cap's model bench took about 160 s a corner alone in a `signoff sim` at ss_cold, against about 250 s); bounce, which did not change, took 31.2 run-minutes against 26.4. The model's figures and those of the agreement's block runs are the same to the printed digit as in the run of c2154f7, as the scratch runs before the change had shown on the bootstrapped multiplexer. The figures that the multiplexer moves are in the README and the datasheet; over the 51 conversions, 8 of 4783 trigger decisions fell inside a lock window, in 8 conversions, against 11 of 4689 in 10 in Run_D. dc_transfer's worst is now 0.0077 of full scale (ss_cold, 0, sample 1, one of those 8 conversions) against 0.0038, and its mean over the 36 runs 0.0018 against 0.0015. The time-outs that signoff/hackle.toml now sets (convert 60 minutes, scan 40, bounce and model 30, agreement 40) are guards: the longest run, the conversion to the first word, took 29.4 minutes here. CI is inside its 120 minutes on this machine, but over the 175 CPU-minutes that it aims at and over the 220 that would keep a 2-core machine of this speed inside 120 minutes; both were set on the faster machine, and ci_time stays in signoff/pending.
-
-A second clean-clone run, of 5e9408e (documents, plots, signoff/pending, and model/characterise.py's at_once, which now starts the coupling's two steps, the model bench's block runs and the agreement bench's runs in place of three copies of the same code), under /tmp/ci3/Clean_Clone on the same machine, gave every row's and every fault's text in report.json the same, and the same bitstreams in all 39 convert runs, in 99 min 20 s and 707.9 CPU-minutes (42 176 s and 298 s; make test 5957 s: spec step 5415 s, faults 482 s), with SIGNOFF PASS for both configurations.
+**CI on the slower machine, with longer time-outs.** .ci/run on a clean clone of 5eedf29 under /tmp/ci4/Clean_Clone, with ../shared beside it, an empty HOME and 8 CPUs with nothing else running, took 73 min 19 s and 533.0 CPU-minutes of user and system time (31 753 s and 227 s; make test 4397 s: spec step of hackle.toml 4011 s, its faults 344 s) and ended in SIGNOFF PASS for both configurations, with all seven faults caught. Its circuits and benches are those of c2154f7 and 59fabe7. Since c2154f7, the model bench starts its block runs at once, with the coupling's two supply steps side by side (model/characterise.py, at_once and coupling_fit), the agreement bench runs its block decks beside its conversion, and signoff/hackle.toml sets longer time-outs (convert 60 minutes, scan 40, bounce and model 30, agreement 40), guards for a machine about five times slower a core. Every row's figure, the means of the 51 conversions, the 11 of 4689 trigger decisions inside a lock window (in 10 conversions) and the figures by which the faults were caught are those of Run_D to the printed digit, and dc_transfer.png and wakeup.png, drawn again from its folders, are byte for byte those of Run_D. Run-minutes: convert 333.6 (longest 1270 s, the run to the first word), agreement 89.2 (666 s), scan 30.1 (614 s), bounce 22.2 (593 s), model 14.5 (294 s), flow 9.9, int_step 5.0, crosstalk 3.4 and the rest 3.7, 511.6 in all over 76 runs. The machine was faster that day than on the day of c2154f7's run: bounce, which did not change, took 22.2 run-minutes against 26.4, and a lone `signoff sim signoff/hackle.toml powerdown --corner tt` took 44.7 s after the run. CI is inside its 120 minutes on this machine, but over the 175 CPU-minutes that it aims at and over the 220 that would keep a 2-core machine of this speed inside 120 minutes; both were set on the faster machine, and ci_time stays in signoff/pending.
 
 ## Open points
 
