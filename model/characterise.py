@@ -199,8 +199,11 @@ def at_once(folder, runs):
         where.mkdir(exist_ok=True)
         return runs[name](where)
 
+    # submit, not map: map's iterator cancels the runs not yet started once one
+    # raises, and leaving the with block waits for every run submitted
     with ThreadPoolExecutor(len(runs)) as pool:
-        return dict(zip(runs, pool.map(start, runs)))
+        futures = {name: pool.submit(start, name) for name in runs}
+    return {name: future.result() for name, future in futures.items()}
 
 
 # model_coupling.sp's two supply steps, one deck each

@@ -124,6 +124,8 @@ model/hackle_model.sv updates both integrators once a clock with the switched-ca
 
 **Parameters read as nothing.** The first model read its parameter file with a `case` on a string, which Icarus 13 rejects at run time with a VVP error and then carries on with the nominal values. A lock sweep gave the same SNDR for every window. The names are now compared in an if-chain, and an unknown name stops the run (tests/test_model.py).
 
+**A failed side-by-side run could cancel the others.** model/characterise.py's at_once took its results from ThreadPoolExecutor.map, whose iterator cancels every run not yet started once one raises, so a run could be dropped unrun; tests/test_model.py's planted failure missed its other run 78 times in 3000 tries of the same call. at_once now submits every run, waits for all and then raises the first failure in the order of the runs: 0 in 3000.
+
 **Slew rate from the steepest slope.** The largest ph2 step of int1 read 358 V/us as its steepest slope, which is the switch edge. A fit of the time to half the swing then gave 1.8 V/us, far below the bias. The waveform shows why: as ph2 closes, the input and DAC charge moves the virtual grounds at once, and the OTA outputs, loaded only by the CMFB capacitors, follow them the wrong way by 1.9 times the step at tt (0.56 times for int2) before they slew back at about 10 V/us (17 V/us for int2). The model now carries that kick, and model_step.sp measures the kick and the return slew between a quarter and three quarters of the way.
 
 **No signal at ss_cold.** The first model run at ss_cold printed sndr_db = -3.7 with the signal at -331 dBFS. int2_loop gives 105.8 degrees of margin there, the two-pole loop then had a negative second pole, and the model's states went to NaN. A margin above 89 degrees is now taken as 89, which is a single pole in effect.
