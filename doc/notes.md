@@ -379,7 +379,7 @@ Run_B (fed9f3c, reltol 2e-3), made before the restart like the baseline, took 40
 
 **A clean-clone run on a slower machine.** .ci/run on a clean clone of c2154f7 (documents only changed since 6d920f7) under /tmp/Clean_Clone, with ../shared beside it, an empty HOME and 8 CPUs with nothing else running, took 120 min 41 s and 838.2 CPU-minutes of user and system time (49 972 s and 317 s) and ended in SIGNOFF FAIL for hackle.toml: the convert run at tt and +0.25 of full scale, which goes on to the first word, had not finished at its bench's 25-minute limit, so function_tt, function, wakeup, active_power, power_budget, word_tt, word_tt_exact and word_tt_channel gave no value there. The other 42 spec items and all six faults of hackle.toml passed, and hackle_int1.toml ended in SIGNOFF PASS. Every bench ran 3.2 to 4.4 times as long as in Run_D, by the run folders' times: convert 522.8 run-minutes against 118.5 (with the run that was stopped counted to its last file), scan 45.1 against 11.5, bounce 26.4 against 8.2, int_step 7.6 against 2.2 and crosstalk 7.3 against 1.7. None of those benches or their netlists changed after 6d920f7, and each ngspice run had a CPU to itself: its CPU time kept pace with its wall time, as `ps` showed during the run. This machine is therefore about four times slower for each core than the one behind the figures above. What was done about it is in the paragraph below.
 
-**CI on the slower machine, with longer time-outs.** .ci/run on a clean clone of 5eedf29 under /tmp/ci4/Clean_Clone, with ../shared beside it, an empty HOME and 8 CPUs with nothing else running, took 73 min 19 s and 533.0 CPU-minutes of user and system time (31 753 s and 227 s; make test 4397 s: spec step of hackle.toml 4011 s, its faults 344 s) and ended in SIGNOFF PASS for both configurations, with all seven faults caught. Its circuits and benches are those of c2154f7 and 59fabe7. Since c2154f7, the model bench starts its block runs at once, with the coupling's two supply steps side by side (model/characterise.py, at_once and coupling_fit), the agreement bench runs its block decks beside its conversion, and signoff/hackle.toml sets longer time-outs (convert 60 minutes, scan 40, bounce and model 30, agreement 40), guards for a machine about five times slower a core. Every row's figure, the means of the 51 conversions, the 11 of 4689 trigger decisions inside a lock window (in 10 conversions) and the figures by which the faults were caught are those of Run_D to the printed digit, and dc_transfer.png and wakeup.png, drawn again from its folders, are byte for byte those of Run_D. Run-minutes: convert 333.6 (longest 1270 s, the run to the first word), agreement 89.2 (666 s), scan 30.1 (614 s), bounce 22.2 (593 s), model 14.5 (294 s), flow 9.9, int_step 5.0, crosstalk 3.4 and the rest 3.7, 511.6 in all over 76 runs. The machine was faster that day than on the day of c2154f7's run: bounce, which did not change, took 22.2 run-minutes against 26.4, and a lone `signoff sim signoff/hackle.toml powerdown --corner tt` took 44.7 s after the run. CI is inside its 120 minutes on this machine, but over the 175 CPU-minutes that it aims at and over the 220 that would keep a 2-core machine of this speed inside 120 minutes; both were set on the faster machine, and ci_time stays in signoff/pending.
+**CI on the slower machine, with longer time-outs.** .ci/run on a clean clone of 5eedf29 under /tmp/ci4/Clean_Clone, with ../shared beside it, an empty HOME and 8 CPUs with nothing else running, took 73 min 19 s and 533.0 CPU-minutes of user and system time (31 753 s and 227 s; make test 4397 s: spec step of hackle.toml 4011 s, its faults 344 s) and ended in SIGNOFF PASS for both configurations, with all seven faults caught. Its circuits and benches are those of c2154f7 and 59fabe7. Since c2154f7, the model bench starts its block runs at once, with the coupling's two supply steps side by side (model/characterise.py, at_once and coupling_fit), the agreement bench runs its block decks beside its conversion, and signoff/hackle.toml sets longer time-outs (convert 60 minutes, scan 40, bounce and model 30, agreement 40), guards for a machine about five times slower a core. Every row's figure, the means of the 51 conversions, the 11 of 4689 trigger decisions inside a lock window (in 10 conversions) and the figures by which the faults were caught are those of Run_D to the printed digit, and dc_transfer.png and wakeup.png, drawn again from its folders, are byte for byte those of Run_D. Run-minutes: convert 333.6 (longest 1270 s, the run to the first word), agreement 89.2 (666 s), scan 30.1 (614 s), bounce 22.2 (593 s), model 14.5 (294 s), flow 9.9, int_step 5.0, crosstalk 3.4 and the rest 3.7, 511.6 in all over 76 runs. The machine was faster that day than on the day of c2154f7's run: bounce, which did not change, took 22.2 run-minutes against 26.4, and a lone `signoff sim signoff/hackle.toml powerdown --corner tt` took 44.7 s after the run. A second clean-clone run, of 5e51a8d (at_once now waits for every run before it raises a failure; documents), under /tmp/ci5/Clean_Clone on the same machine, gave the same values.csv, the same figures by which the faults were caught and the same bitstreams in all 39 convert runs, with SIGNOFF PASS for both configurations, in 91 min 36 s and 663.5 CPU-minutes (39 552 s and 258 s; make test 5494 s: spec step 5070 s, faults 386 s; 639.7 run-minutes, convert 429.8 with its longest run 1720 s, bounce 29.5); the lone powerdown run took 58.6 s after it. CI is inside its 120 minutes on this machine, but over the 175 CPU-minutes that it aims at and over the 220 that would keep a 2-core machine of this speed inside 120 minutes; both were set on the faster machine, and ci_time stays in signoff/pending.
 
 ## Open points
 
