@@ -19,7 +19,7 @@ hackle is a hard macro on SKY130 that digitises the slow diagnostic signals of a
 
 ## Results
 
-Every figure below comes from one whole sign-off run: .ci/run on a clean clone of 5eedf29 under /tmp/ci4/Clean_Clone, a folder whose path holds capital letters, with an empty HOME, made on 2026-12-27 (`make test`, which runs signoff/hackle.toml and signoff/hackle_int1.toml at once), whose verdict was SIGNOFF PASS for both. The commits after it change documents and signoff/pending, none of which changes what a check simulates or judges, and one helper of the model benches, model/characterise.py's at_once, which now waits for every run before it raises a failure. A second clean-clone run, of 5e51a8d (at_once now waits for every run before it raises a failure; documents), gave every figure, every fault's figure and every convert bitstream the same, with SIGNOFF PASS for both configurations. Every figure is the same to the printed digit as in the earlier clean-clone run of 59fabe7, whose circuits and benches these are. The first integrator, hackle_int1, is drawn. Every bench of signoff/hackle.toml that holds it simulates Magic's extraction of its layout with each device's fingers merged back into one instance (`m` and `mult`) by layout/merge_fingers.py, a netlist that `make merged` builds and that is never committed; signoff checks that it matches the schematic and holds at least half of Magic's capacitance. signoff/hackle_int1.toml simulates Magic's own netlist, one device a finger. Every other block, the input multiplexer among them, is still its schematic with estimated wire loads, and every conversion passes through the multiplexer: convert's channel follows its input (-0.5 on channel 0, 0 on channel 3, +0.5 on channel 1, +0.25 on channel 2), with the other channels at the opposite level. Each figure is the worst over the corners that the row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), with four fixed-seed mismatch samples for dc_transfer. doc/datasheet.md gives the corner of each figure and what the model carries.
+Every figure below comes from one whole sign-off run: .ci/run on a clean clone of 5eedf29 under /tmp/ci4/Clean_Clone, a folder whose path holds capital letters, with an empty HOME, made on 2026-12-27 (`make test`, which runs signoff/hackle.toml and signoff/hackle_int1.toml at once), whose verdict was SIGNOFF PASS for both. The commits after it change documents and signoff/pending, none of which changes what a check simulates or judges, and one helper of the model benches, model/characterise.py's at_once, which now waits for every run before it raises a failure. A second clean-clone run, of 5e51a8d, gave every figure, every fault's figure and every convert bitstream the same, with SIGNOFF PASS for both configurations. Every figure is the same to the printed digit as in the earlier clean-clone run of 59fabe7, whose circuits and benches these are. The first integrator, hackle_int1, is drawn. Every bench of signoff/hackle.toml that holds it simulates Magic's extraction of its layout with each device's fingers merged back into one instance (`m` and `mult`) by layout/merge_fingers.py, a netlist that `make merged` builds and that is never committed; signoff checks that it matches the schematic and holds at least half of Magic's capacitance. signoff/hackle_int1.toml simulates Magic's own netlist, one device a finger. Every other block, the input multiplexer among them, is still its schematic with estimated wire loads, and every conversion passes through the multiplexer: convert's channel follows its input (-0.5 on channel 0, 0 on channel 3, +0.5 on channel 1, +0.25 on channel 2), with the other channels at the opposite level. Each figure is the worst over the corners that the row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), with four fixed-seed mismatch samples for dc_transfer. doc/datasheet.md gives the corner of each figure and what the model carries.
 
 | row | limit | worst figure | source | bench |
 |---|---|---|---|---|

@@ -114,7 +114,7 @@ The digital part draws VDDD leakage in power-down, plus the switching of the seq
 
 ## Performance
 
-Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signoff run signoff/hackle_int1.toml` beside it), made on 2026-12-27 by .ci/run on a clean clone of 5eedf29 (under /tmp/ci4/Clean_Clone) with an empty HOME. Its verdict was SIGNOFF PASS for both configurations. Later commits changed documents and signoff/pending, none of which changes what a check simulates or judges, and one helper of the model benches, model/characterise.py's at_once, which now waits for every run before it raises a failure. A second clean-clone run, of 5e51a8d (at_once now waits for every run before it raises a failure; documents), gave every figure, every fault's figure and every convert bitstream the same, with SIGNOFF PASS for both configurations. Every figure is the same to the printed digit as in the earlier clean-clone run of 59fabe7, whose circuits and benches these are. A row's worst figure is over the corners it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The source column says what was simulated: "extracted" where the bench holds hackle_int1 as Magic's extraction of its layout, with each device's fingers merged back into one instance by layout/merge_fingers.py, and the other blocks, the input multiplexer among them, as schematics with estimated wire loads, "schematic" where no drawn block is in the bench, and "model" where the figure comes from the real-number model with parameters from transistor runs at the same corner. signoff's own table says "met on the schematic" for every row of this configuration, including those whose benches hold the extracted int1.
+Every figure comes from one whole `signoff run signoff/hackle.toml` (with `signoff run signoff/hackle_int1.toml` beside it), made on 2026-12-27 by .ci/run on a clean clone of 5eedf29 (under /tmp/ci4/Clean_Clone) with an empty HOME. Its verdict was SIGNOFF PASS for both configurations. Later commits changed documents and signoff/pending, none of which changes what a check simulates or judges, and one helper of the model benches, model/characterise.py's at_once, which now waits for every run before it raises a failure. A second clean-clone run, of 5e51a8d, gave every figure, every fault's figure and every convert bitstream the same, with SIGNOFF PASS for both configurations. Every figure is the same to the printed digit as in the earlier clean-clone run of 59fabe7, whose circuits and benches these are. A row's worst figure is over the corners it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The source column says what was simulated: "extracted" where the bench holds hackle_int1 as Magic's extraction of its layout, with each device's fingers merged back into one instance by layout/merge_fingers.py, and the other blocks, the input multiplexer among them, as schematics with estimated wire loads, "schematic" where no drawn block is in the bench, and "model" where the figure comes from the real-number model with parameters from transistor runs at the same corner. signoff's own table says "met on the schematic" for every row of this configuration, including those whose benches hold the extracted int1.
 
 | row | limit | worst figure | at | source | bench |
 |---|---|---|---|---|---|
