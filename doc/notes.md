@@ -56,6 +56,8 @@ The chain, driver and feedback sections of ip/hackle_clkgen.spice were first typ
 
 **Drivers for phases that nothing used.** The clock generator drove eight phases, but hackle_int1 and hackle_int2 switch on ph1eb and ph2eb alone, and their ph1e and ph2e pins reach no device. The two 6/32 um driver pairs still switched 40 fF of estimated wire each at every clock edge, which cost a conversion about 6% of its Newton iterations and 22 of its 2569 equations (Run times). The drivers are gone, the integrators' ph1e and ph2e pins sit on VSSA in hackle_core, and the clkgen bench takes the early lead from ph1eb and ph2eb. With p1a3 and p2a3 now driving the slow stage alone, every phase comes about 0.1 ns sooner after its request, so the non-overlap gaps shrink by 0.12 ns at ff_hot (3.02 and 2.95 ns against 3.14 and 3.08 ns) and by 0.08 to 0.09 ns at the crossing with the shortest gaps (ff, -40 C, 1.98 V, high R and C: 2.76 and 2.70 ns, `signoff sim crossings/hackle_crossings.toml clkgen`), against the 2.5 ns of the rows. The early lead is 1.24 ns at tt, 1.57 ns at ss_cold and 1.03 ns at ff_hot, and the clkgen bench's supply current at tt falls from 42.7 to 32.4 uA. The figures at the three corners are the clkgen runs of the clean-clone runs of 59fabe7 and c0db936 (Run times), on the clock generator's schematic.
 
+**DATA was said to hold through power-down.** The datasheet said that PD leaves DATA at the bit retimed before PD rose. Cause: the enable latch passes clk_en only while CLK is low, so a ph1 in progress when PD rises runs to its end, and ph1b's rise at that CLK fall retimes hackle_dff once more; in a run of hackle_core at tt with PD 105 ns after a CLK rise, reported with the datasheet's fault and not rerun here, DATA went from low to high 94 ns after PD. Fix: the datasheet's Power-down table and design review D5 say that PD leaves DATA at the last retimed bit, and that PD inside ph1 lets one more bit through; no circuit changed, and no bench raises PD during a conversion.
+
 ## Integrators
 
 **Cascode bias left the current sources in triode.** The first wide-swing bias used a 4/1 PMOS diode for vbpc and a 1/1 NMOS diode for vbnc. At ss_cold the top PMOS sources kept only 0.06 V across them (Vdsat 0.10 V) and the sinks 0.09 V, because the cascodes run near weak inversion and their gate-source voltage hardly moves with current. Widening or shortening the diodes barely helped. A long, narrow diode does: 1/4 for vbpc and 0.5/3 for vbnc in int1 leave 0.26 V on the top sources and 0.21 V on the sinks at ss_cold, and 0.38 V and 0.24 V at ff_hot. int2 uses the same diodes scaled to its current.
@@ -124,7 +126,7 @@ model/hackle_model.sv updates both integrators once a clock with the switched-ca
 
 **Parameters read as nothing.** The first model read its parameter file with a `case` on a string, which Icarus 13 rejects at run time with a VVP error and then carries on with the nominal values. A lock sweep gave the same SNDR for every window. The names are now compared in an if-chain, and an unknown name stops the run (tests/test_model.py).
 
-**A failed side-by-side run could cancel the others.** model/characterise.py's at_once took its results from ThreadPoolExecutor.map, whose iterator cancels every run not yet started once one raises, so a run could be dropped unrun; tests/test_model.py's planted failure missed its other run 78 times in 3000 tries of the same call. at_once now submits every run, waits for all and then raises the first failure in the order of the runs: 0 in 3000.
+**A failed side-by-side run could cancel the others.** model/characterise.py's at_once took its results from ThreadPoolExecutor.map, whose iterator cancels every run not yet started once one raises, so a run could be dropped unrun; tests/test_model.py's planted failure failed two of six pytest runs, and a scratch loop outside CI of 3000 calls, one failing and one good run each, dropped the good run 78 times. at_once now submits every run, waits for all and then raises the first failure in the order of the runs; the same loop dropped none.
 
 **Slew rate from the steepest slope.** The largest ph2 step of int1 read 358 V/us as its steepest slope, which is the switch edge. A fit of the time to half the swing then gave 1.8 V/us, far below the bias. The waveform shows why: as ph2 closes, the input and DAC charge moves the virtual grounds at once, and the OTA outputs, loaded only by the CMFB capacitors, follow them the wrong way by 1.9 times the step at tt (0.56 times for int2) before they slew back at about 10 V/us (17 V/us for int2). The model now carries that kick, and model_step.sp measures the kick and the return slew between a quarter and three quarters of the way.
 
